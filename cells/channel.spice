@@ -1,0 +1,9 @@
+.include bias.spice
+.include ota.spice
+.include core.spice
+
+.subckt channel vdda vssa in vref vth ibias frc pulse
+xbias vdda vssa ibias vbp vbpc vbnc vbn vbs bias
+xota vdda vssa vref in out boost boost_b vbp vbpc vbnc vbn ota
+xcore vdda vssa in out vth frc vbs boost boost_b pulse core
+.ends channel

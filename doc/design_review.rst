@@ -1,0 +1,64 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. The table keeps every finding, its fix and the test or run that covers it. "Not covered yet" means that the covering test is part of work that is still listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 16 us channel run ends before the first 2 nA reset at ss_cold (about 17.4 us with the high cap corner and Cin/A0), so done never rises and the 2 nA code has no value.
+     - serious
+     - The channel deck runs 22 us and the mismatch deck 14 us, with rst_n released at 1 us. The fusion script fails a conversion that ends without done.
+     - The channel bench at ss_cold in CI, and ``test_conversion_without_done_fails``.
+   * - R2
+     - At ff_hot the low cap corner gives Q0 = 25.6 fC, gm falls and T_x grows, so a 30 ns reset puts the 20 nA error near -3.3%.
+     - serious
+     - The budget is kept per corner. t_p is about 25 ns from MIM delay capacitors, so that it tracks Cf, t_d is held near 5 ns and the comparator input load near 25 fF.
+     - fused_20n and fused_2n at every corner. The model's printed breakdown of T_d is not covered yet.
+   * - R3
+     - With the comparator's PMOS inputs in series with its NMOS inputs, a 1.2 V trip point at 1.71 V leaves the PMOS below threshold at ss_cold, and the branch starves.
+     - serious
+     - The PMOS inputs are lvt devices with at least 100 mV of Vsg above threshold at ss_cold.
+     - The delay bench prints the core current at the crossing at every corner. The slow and cold crossing run is not covered yet.
+   * - R4
+     - The offset budget applied the per-device mismatch coefficient once for a pair, and the sizes it implied load the integrator output with about 93 fF, which breaks the 20 nA row.
+     - serious
+     - Offset and output load are sized together, with both comparator pairs conducting.
+     - comp_offset_sigma on the schematic. The extracted layout and the model's printed C_o and T_x are not covered yet.
+   * - R5
+     - frc rising at the end of a conversion makes one pulse. A start on the next cycle raises INT before that edge has passed the synchroniser, and N gains one.
+     - serious
+     - A start is taken only after frc has been high for four cycles.
+     - Not covered yet: the logic testbench with back-to-back starts and a channel run with two conversions are pending.
+   * - R6
+     - Boost through a second tail and sink pair leaves an offset step of about 0.27 mV when it ends, which alone gives 1.7% code sigma at 20 nA.
+     - serious
+     - Boost raises the current of the same tail and sink devices through their local mirror diodes.
+     - code_sigma_20n on the channel schematic. The model's printed boost step is not covered yet.
+   * - R7
+     - With frc holding the latch set, the clear chain has run for microseconds when frc falls, so a forced reset ends after one gate delay.
+     - minor
+     - The chain is driven by Q and not frc, so a forced reset ends t_p after frc falls.
+     - The delay bench prints ``tp_forced_ns`` beside the natural ``tp_ns``.
+   * - R8
+     - Verilator fires no edge at time zero, so frc stays low until the first clock edge while rst_n is low, and the operating point has the switch open.
+     - minor
+     - frc is asserted asynchronously while rst_n is low, and every bench holds rst_n low for 1 us.
+     - Every channel run. The Icarus reset test is not covered yet.
+   * - R9
+     - The OTA's PMOS input pair at 0.6 V leaves its tail about 0.15 V of VSD at ss_cold.
+     - minor
+     - The tail keeps at least 0.1 V at ss_cold, with lvt input devices.
+     - The loop bench prints ``vsd_tail_mv`` at every corner. The slow and cold crossing run is not covered yet.
+   * - S1
+     - One conversion per current sees a single pair of clock roundings. A 20 nA error of -2.7% can pass although another chip at the same corner, with its pulses 25 ns later, exceeds 3%.
+     - serious
+     - The fusion script times the resets from the analog pulse edges of the same run and reports the 2 nA and 20 nA errors with both roundings at their worst.
+     - fused_2n and fused_20n, and ``test_rounding_extremes_bracket_the_true_error``.

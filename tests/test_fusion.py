@@ -1,0 +1,213 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from epiresidualcount import fusion
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+CLOCK = 1 / fusion.CLOCK_HZ
+INT_RISE = 1.5e-6
+FRC_FALL = INT_RISE + CLOCK
+INT_FALL = INT_RISE + fusion.WINDOW_S
+PULSE_WIDTH = 25e-9
+EDGE = 0.2e-9
+
+
+def ideal_counts(period):
+    """N and n that an ideal logic gives for resets every period after frc falls."""
+    edges = [FRC_FALL + k * period for k in range(1, 40)]
+    pulses = sum(edge < INT_FALL for edge in edges)
+    elapsed = edges[pulses] - FRC_FALL
+    cycles = round((elapsed - fusion.WINDOW_S) * fusion.CLOCK_HZ + 1 + fusion.CAPTURE_LATENCY - 0.5)
+    return pulses, cycles, edges
+
+
+def waveform(periods, currents=None, stop=22e-6, step=5e-9):
+    """A table as the channel deck writes it, with ideal resets every period."""
+    moments = {round(k * step, 15) for k in range(int(stop / step) + 1)}
+    columns = {}
+    for suffix, period in periods.items():
+        pulses, cycles, edges = ideal_counts(period)
+        done_at = edges[pulses] + 4 * CLOCK
+        high = [(0.0, FRC_FALL + PULSE_WIDTH)] + [(edge, edge + PULSE_WIDTH) for edge in edges] + [(done_at - CLOCK, stop)]
+        for start, end in high:
+            moments |= {start - EDGE, start + EDGE, end - EDGE, end + EDGE}
+        moments |= {FRC_FALL - EDGE, FRC_FALL + EDGE, done_at - EDGE, done_at + EDGE, INT_RISE - EDGE, INT_RISE + EDGE}
+        columns[suffix] = (pulses, cycles, high, done_at)
+    time = sorted(moment for moment in moments if 0 <= moment <= stop)
+
+    def level(moment, start, end, top):
+        if moment <= start - EDGE or moment >= end + EDGE:
+            return 0.0
+        if moment >= start + EDGE and moment <= end - EDGE:
+            return top
+        rising = moment < start + EDGE
+        share = (moment - (start - EDGE)) / (2 * EDGE) if rising else ((end + EDGE) - moment) / (2 * EDGE)
+        return top * share
+
+    table = {"time": time}
+    for suffix, (pulses, cycles, high, done_at) in columns.items():
+        table[f"v(pulse_{suffix})"] = [max(level(t, a, b, VDD) for a, b in high) for t in time]
+        table[f"v(frc_{suffix})"] = [max(level(t, -1.0, FRC_FALL, VDD), level(t, done_at - CLOCK, stop + 1, VDD)) for t in time]
+        table[f"v(int_{suffix})"] = [level(t, INT_RISE, INT_FALL, 1.0) for t in time]
+        table[f"v(done_{suffix})"] = [level(t, done_at, stop + 1, 1.0) for t in time]
+        table[f"v(no_pulse_{suffix})"] = [0.0] * len(time)
+        table[f"v(count_pulses_{suffix})"] = [pulses if t > INT_FALL else 0.0 for t in time]
+        table[f"v(count_cycles_{suffix})"] = [cycles if t > done_at - CLOCK else 0.0 for t in time]
+        if currents:
+            table[f"i(vdd_{suffix})"] = [-currents[suffix]] * len(time)
+    return table
+
+
+def write(table, folder):
+    names = list(table)
+    lines = [" ".join(names)] + [" ".join(f"{table[name][row]:.12e}" for name in names) for row in range(len(table["time"]))]
+    (folder / fusion.TABLE).write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def ideal_period(current, packet=30e-15, dead=37e-9):
+    return packet / current + dead
+
+
+# equations
+
+def test_fused_code_known_value():
+    # n = 103 puts reset N+1 at 10 us + (103 - 1 - 2 + 0.5) cycles = 15.025 us
+    assert fusion.CAPTURE_LATENCY == 2
+    assert fusion.elapsed_time(103) == pytest.approx(15.025e-6)
+    assert fusion.fused_code(0, 103) == pytest.approx(10 / 15.025)
+    assert fusion.fused_code(7, 103) == pytest.approx(80 / 15.025)
+
+
+def test_elapsed_time_grows_with_cycles():
+    assert fusion.elapsed_time(11) - fusion.elapsed_time(10) == pytest.approx(CLOCK)
+
+
+def test_line_error_order_and_sign():
+    assert fusion.line_error(6.0, 20e-9, 1.5) == pytest.approx(0)
+    assert fusion.line_error(5.7, 20e-9, 1.5) == pytest.approx(-0.05)
+    assert fusion.line_error(1.5, 5e-9, 5.7) != pytest.approx(0)
+    assert fusion.line_error(0.63, 2e-9, 1.5) == pytest.approx(0.05)
+
+
+def test_worst_takes_largest_magnitude_in_either_order():
+    assert fusion.worst([-3.0, 2.0]) == -3.0
+    assert fusion.worst([2.0, -3.0]) == -3.0
+    assert fusion.worst([3.0, -2.0]) == 3.0
+    assert fusion.worst([-2.0, 3.0]) == 3.0
+
+
+def test_crossings_rising_and_falling():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 1.0, 0.0, 0.0]
+    assert fusion.crossings(time, values, 0.5) == pytest.approx([0.5])
+    assert fusion.crossings(time, values, 0.5, rising=False) == pytest.approx([2.5])
+    assert fusion.crossings(time, values, 0.25) == pytest.approx([0.25])
+
+
+def test_rounding_extremes_bracket_the_true_error():
+    fit = fusion.Conversion(5e-9, 1, 0, 0.0, [6e-6, 12.05e-6])
+    conversion = fusion.Conversion(20e-9, 6, 0, 0.0, [1.537e-6 * k for k in range(1, 9)])
+    true = fusion.line_error(conversion.true_code, 20e-9, fit.true_code)
+    extremes = fusion.rounding_extremes(conversion, fit)
+    assert min(extremes) < true < max(extremes)
+    # each end moves by about two half cycles of the 5 nA and 20 nA intervals
+    spread = 0.5 * CLOCK * (1 / conversion.true_elapsed + 1 / fit.true_elapsed)
+    assert max(extremes) - min(extremes) == pytest.approx(2 * spread, rel=0.05)
+
+
+def test_average_current_of_a_constant_supply():
+    table = {"time": [0.0, 1e-6, 2e-6, 3e-6], "i(vdd_c)": [-150e-6] * 4}
+    assert fusion.average_current(table, "i(vdd_c)", 0.5e-6, 3e-6) == pytest.approx(150e-6)
+
+
+# whole runs
+
+def test_channel_run_with_known_periods(tmp_path):
+    periods = {"a": ideal_period(2e-9), "b": ideal_period(5e-9), "c": ideal_period(20e-9)}
+    folder = write(waveform(periods, currents={"a": 140e-6, "b": 140e-6, "c": 151e-6}), tmp_path)
+    table = fusion.read_table(folder / fusion.TABLE)
+    figures = fusion.channel_figures(table, VDD)
+
+    assert figures["code_5n_true"] == pytest.approx(fusion.WINDOW_S / periods["b"], rel=1e-4)
+    assert figures["code_5n"] == pytest.approx(fusion.WINDOW_S / periods["b"], rel=0.006)
+    assert figures["pulses_20n"] == 6
+    assert figures["pulses_2n"] == 0
+    # dead time costs (30 fC + 5 nA x 37 ns) / (30 fC + 20 nA x 37 ns) - 1 at 20 nA
+    expected = (30e-15 + 5e-9 * 37e-9) / (30e-15 + 20e-9 * 37e-9) - 1
+    assert figures["err_20n_low_pct"] < 100 * expected < figures["err_20n_high_pct"]
+    assert abs(figures["err_20n_pct"]) >= abs(100 * expected)
+    assert figures["err_20n_pct"] == pytest.approx(100 * expected, abs=0.6)
+    assert figures["pulse_err_2n_pct"] == pytest.approx(-100)
+    assert figures["idd_20n_ua"] == pytest.approx(151)
+
+
+def test_channel_mc_run(tmp_path):
+    period = ideal_period(20e-9)
+    folder = write(waveform({"a": period}), tmp_path)
+    figures = fusion.channel_mc_figures(fusion.read_table(folder / fusion.TABLE), VDD)
+    assert figures["code_20n_true"] == pytest.approx(fusion.WINDOW_S / period, rel=1e-4)
+    assert figures["code_20n"] == pytest.approx(fusion.WINDOW_S / period, rel=0.006)
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write(waveform({"a": ideal_period(20e-9)}), tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert fusion.main(["channel_mc", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert math.isclose(float(lines["pulses_20n"]), 6)
+
+
+# broken runs
+
+def test_missing_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert fusion.main(["channel", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_missing_supply_setting_fails(tmp_path, monkeypatch):
+    write(waveform({"a": ideal_period(20e-9)}), tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert fusion.main(["channel_mc", str(tmp_path)]) == 1
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert fusion.main(["loop", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("case", ["garbled_row.dat", "short_row.dat", "backward_time.dat", "header_only.dat"])
+def test_garbled_tables_fail(case):
+    with pytest.raises(fusion.RunError):
+        fusion.read_table(CASES / case)
+
+
+def test_conversion_without_done_fails(tmp_path):
+    table = waveform({"a": ideal_period(20e-9)})
+    table["v(done_a)"] = [0.0] * len(table["time"])
+    with pytest.raises(fusion.RunError, match="without done"):
+        fusion.channel_mc_figures(table, VDD)
+
+
+def test_missing_column_fails():
+    table = waveform({"a": ideal_period(20e-9)})
+    del table["v(count_cycles_a)"]
+    with pytest.raises(fusion.RunError, match="count_cycles_a"):
+        fusion.channel_mc_figures(table, VDD)
+
+
+def test_count_that_is_no_integer_fails():
+    table = waveform({"a": ideal_period(20e-9)})
+    table["v(count_pulses_a)"][-1] = 5.5
+    with pytest.raises(fusion.RunError, match="no count"):
+        fusion.channel_mc_figures(table, VDD)
+
+
+def test_too_few_resets_for_the_count_fails():
+    table = waveform({"a": ideal_period(20e-9)})
+    table["v(pulse_a)"] = [0.0] * len(table["time"])
+    with pytest.raises(fusion.RunError, match="resets"):
+        fusion.channel_mc_figures(table, VDD)

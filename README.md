@@ -1,0 +1,66 @@
+# epiresidualcount
+
+epiresidualcount is a pulse-frequency-modulation readout channel with residual-time counting for a 256-element InGaAs linear spectral sensor, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the detector's photocurrent on a 50 fF MIM feedback capacitor. Each time its output reaches the 1.2 V threshold, a one-shot closes the reset switch for about 25 ns and removes a packet of Cf (1.2 V - 0.6 V) = 30 fC. The control logic counts the resets N during a window of Tc = 10 us and then counts the 20 MHz clock cycles n until the next reset. The fused code
+
+    N_out = Tc (N + 1) / (Tc + n / f)
+
+is the number of packets per window. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero, while the fused code resolves one clock cycle as 0.33%.
+
+```
+ detector           +-------------------- core --------------------+
+ 10 pF, 4 Gohm      |  Cf 50 fF MIM                                 |
+ I_ph ---+---in-----+--||--+--[TG reset switch]--+                  |
+         |          |      |                     |                  |
+ vref --(+) OTA ----out----+------------- comparator --- shaper ------- pulse --> control logic
+          folded    |                      ^ vth          |  rst, boost            (count N, n)
+          cascode   +----------------------+--------------+--> switch, OTA boost
+          ^ bias                                           frc <------------------ control logic
+```
+
+| Block | File | Contents |
+|---|---|---|
+| bias | `cells/bias.spice` | cascode mirror fed by the 5 uA bias input |
+| ota | `cells/ota.spice` | PMOS-input folded cascode, boosted during the first part of a reset |
+| comparator | `cells/comparator.spice` | complementary self-biased differential amplifier with an output inverter |
+| shaper | `cells/shaper.spice` | one-shot with a current-starved MIM delay chain |
+| core | `cells/core.spice` | comparator, shaper, transmission-gate reset switch and Cf |
+| channel | `cells/channel.spice` | bias, ota and core |
+| control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture and the two 16-bit counters |
+| fusion | `epiresidualcount/fusion.py` | fused code and errors against the 5 nA line from a channel run |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and the work. Both build the co-simulation library of the logic from source first.
+
+| Command | What it does |
+|---|---|
+| `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) and prints the fused codes `code_2n`, `code_5n` and `code_20n` with their errors against the line. |
+| `make test` | Runs the Python tests and then `signoff run signoff/channel.toml`, the project's sign-off. This is the command that CI runs. |
+
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT`. `make test` installs pytest into `build/venv` from PyPI.
+
+`signoff` runs every bench at the typical, slow and cold, and fast and hot corners, with fixed-seed mismatch where a row has samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints, and is not a sign-off.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 Gohm between `in` and `vref`, with the photocurrent drawn from `in`. The references come through 1 kohm with 1 nF, the bias current through 20 Mohm with 2 pF, and the clock through 50 ohm with 2 ns edges. rst_n is held low for the first 1 us.
+
+| Bench | Figures | Content |
+|---|---|---|
+| channel | code_5n, err_2n_pct, pulse_err_2n_pct, err_20n_pct, idd_20n_ua | three channels and their logic at 2, 5 and 20 nA, 22 us |
+| channel_mc | code_20n | one channel at 20 nA under mismatch, 14 us |
+| offset | offset_mv | comparator trip point in a DC sweep about vth |
+| delay | delay_ns | CTIA and core on the 20 nA ramp, crossing to switch closing |
+| loop | pm_deg | CTIA loop gain with the switch closed and 10 pF at the input |
+| startup | settle_us | comparator current after a 10 us supply ramp |
+
+The channel bench writes its waveforms to `channel.dat` in the run folder, and `epiresidualcount/fusion.py` computes the figures from it. The errors at 2 nA and 20 nA are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, taken from the analog reset edges of the same run. A conversion that ends without done fails the run.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test that covers each case.
+- `doc/failures.rst`: design failures met on the way, with their causes and fixes.
