@@ -30,7 +30,23 @@ is the number of packets per window. At 2 nA the first reset comes after about 1
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole run of `signoff run signoff/channel.toml` on commit 63ebfed (the first cut), on the schematic of every block (nothing is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). Mismatch rows use fixed seeds at tt. That run ended SIGNOFF FAIL on the three missed rows below, which were then listed with these figures in `signoff/pending`, so that the same run ends SIGNOFF OPEN. Worst means the worst corner.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| fused code at 5 nA (code_5n_tt) | 1.35 to 1.95 | 1.578 | | met |
+| fused code at 5 nA, every corner (code_5n) | 1.1 to 2.3 | 1.578 | 1.318 (ss_cold) | met |
+| fused code at 2 nA against the line (fused_2n) | within 2% | | 1.48% (ff_hot) | met |
+| pulse count alone at 2 nA (pulse_only_2n, stretch) | within 2% | -100% | | printed |
+| fused code at 20 nA against the line (fused_20n) | within 3% | -3.22% | -3.99% (ff_hot) | open |
+| comparator offset sigma, 30 samples (comp_offset_sigma) | 3 mV | 2.27 mV | | met on the schematic |
+| fused-code sigma at 20 nA, 25 samples (code_sigma_20n) | 1.5% | 20.4% | | open |
+| crossing to switch closing at 20 nA (reset_delay) | 15 ns | 16.5 ns | 24.2 ns (ss_cold) | open |
+| CTIA phase margin, switch closed (ctia_pm) | 55 deg | 77.6 deg | 77.4 deg (ff_hot) | met |
+| supply current at 20 nA (idd_20n) | 160 uA | 151.1 uA | | met |
+| comparator start-up (comp_startup) | 5 us | 0 us | 4.88 us (ss_cold) | met |
+
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. At tt the logic's own 20 nA code is -2.93% from the line. The model, the logic testbench, the reset test, the OpenROAD flow, the drawn core and the planted faults are not built yet, so their rows are open too.
 
 ## Use
 
