@@ -38,6 +38,7 @@ class Conversion:
     cycles: int
     frc_fall: float
     edges: list
+    falls: list = ()
 
     @property
     def elapsed(self):
@@ -151,9 +152,31 @@ def read_conversion(table, suffix, current, vdd):
     frc_falls = crossings(time, column(table, f"frc_{suffix}"), vdd / 2, rising=False)
     if not frc_falls:
         raise RunError(f"frc of the {current * 1e9:g} nA channel never fell")
-    edges = crossings(time, column(table, f"pulse_{suffix}"), vdd / 2)
+    pulse = column(table, f"pulse_{suffix}")
     return Conversion(current, final_count(table, f"count_pulses_{suffix}"),
-                      final_count(table, f"count_cycles_{suffix}"), frc_falls[0], edges)
+                      final_count(table, f"count_cycles_{suffix}"), frc_falls[0],
+                      crossings(time, pulse, vdd / 2), crossings(time, pulse, vdd / 2, rising=False))
+
+
+def dead_time(slow, fast):
+    """Packet and dead time from the mean periods of two currents, P = Q / I + T_d."""
+    slow_period = WINDOW_S / slow.true_code
+    fast_period = WINDOW_S / fast.true_code
+    packet = (slow_period - fast_period) / (1 / slow.current - 1 / fast.current)
+    return packet, fast_period - packet / fast.current
+
+
+def first_intervals(conversion):
+    """Ramp times of the first two resets, each from the switch opening to the next pulse.
+
+    The first follows the forced reset, which leaves no residue on the input, so
+    the second is longer by the residue of a natural reset over the current.
+    """
+    rises = [edge for edge in conversion.edges if edge > conversion.frc_fall]
+    falls = [edge for edge in conversion.falls if edge > conversion.frc_fall]
+    if len(rises) < 2 or len(falls) < 2 or not falls[0] < rises[0] < falls[1] < rises[1]:
+        raise RunError(f"the {conversion.current * 1e9:g} nA channel shows no two whole intervals after frc fell")
+    return rises[0] - falls[0], rises[1] - falls[1]
 
 
 def average_current(table, name, start, stop):
@@ -184,6 +207,12 @@ def channel_figures(table, vdd):
         figures[f"err_{name}_high_pct"] = 100 * max(extremes)
         figures[f"err_{name}_pct"] = 100 * worst([logic, *extremes])
     figures["pulse_err_2n_pct"] = 100 * line_error(conversions[2e-9].pulses, 2e-9, fit.code)
+
+    packet, dead = dead_time(fit, conversions[20e-9])
+    first, second = first_intervals(fit)
+    residue = FIT_CURRENT * (second - first)
+    figures.update(packet_fc=1e15 * packet, dead_ns=1e9 * dead, interval1_5n_ns=1e9 * first,
+                   interval2_5n_ns=1e9 * second, residue_fc=1e15 * residue, residue_pct=100 * residue / packet)
 
     time = table["time"]
     window = crossings(time, column(table, "int_c"), 0.5)

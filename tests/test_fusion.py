@@ -15,21 +15,25 @@ PULSE_WIDTH = 25e-9
 EDGE = 0.2e-9
 
 
-def ideal_counts(period):
+def ideal_counts(period, shift=0.0):
     """N and n that an ideal logic gives for resets every period after frc falls."""
-    edges = [FRC_FALL + k * period for k in range(1, 40)]
+    edges = [FRC_FALL + k * period - shift for k in range(1, 40)]
     pulses = sum(edge < INT_FALL for edge in edges)
     elapsed = edges[pulses] - FRC_FALL
     cycles = round((elapsed - fusion.WINDOW_S) * fusion.CLOCK_HZ + 1 + fusion.CAPTURE_LATENCY - 0.5)
     return pulses, cycles, edges
 
 
-def waveform(periods, currents=None, stop=22e-6, step=5e-9):
-    """A table as the channel deck writes it, with ideal resets every period."""
+def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
+    """A table as the channel deck writes it, with ideal resets every period.
+
+    A shift makes every reset come that much earlier, which shortens only the
+    first interval, as a first interval without residue does.
+    """
     moments = {round(k * step, 15) for k in range(int(stop / step) + 1)}
     columns = {}
     for suffix, period in periods.items():
-        pulses, cycles, edges = ideal_counts(period)
+        pulses, cycles, edges = ideal_counts(period, (shifts or {}).get(suffix, 0.0))
         done_at = edges[pulses] + 4 * CLOCK
         high = [(0.0, FRC_FALL + PULSE_WIDTH)] + [(edge, edge + PULSE_WIDTH) for edge in edges] + [(done_at - CLOCK, stop)]
         for start, end in high:
@@ -143,6 +147,36 @@ def test_channel_run_with_known_periods(tmp_path):
     assert figures["err_20n_pct"] == pytest.approx(100 * expected, abs=0.6)
     assert figures["pulse_err_2n_pct"] == pytest.approx(-100)
     assert figures["idd_20n_ua"] == pytest.approx(151)
+    assert figures["dead_ns"] == pytest.approx(37, abs=0.5)
+    assert figures["packet_fc"] == pytest.approx(30, abs=0.1)
+    assert figures["residue_fc"] == pytest.approx(0, abs=0.003)
+
+
+def test_dead_time_and_packet_from_two_currents():
+    fit = fusion.Conversion(5e-9, 1, 0, 0.0, [ideal_period(5e-9) * k for k in (1, 2)])
+    fast = fusion.Conversion(20e-9, 6, 0, 0.0, [ideal_period(20e-9) * k for k in range(1, 9)])
+    packet, dead = fusion.dead_time(fit, fast)
+    assert packet == pytest.approx(30e-15, rel=1e-9)
+    assert dead == pytest.approx(37e-9, rel=1e-9)
+    # a swapped pair must not give the same answer with the sign turned
+    assert fusion.dead_time(fast, fit)[1] == pytest.approx(37e-9, rel=1e-9)
+
+
+def test_residue_from_the_first_two_intervals(tmp_path):
+    periods = {"a": ideal_period(2e-9), "b": ideal_period(5e-9), "c": ideal_period(20e-9)}
+    # 0.3 fC of residue at 5 nA lengthens every natural interval by 60 ns
+    table = waveform(periods, currents={"a": 1e-4, "b": 1e-4, "c": 1e-4}, shifts={"b": 60e-9})
+    figures = fusion.channel_figures(table, VDD)
+    assert figures["interval2_5n_ns"] - figures["interval1_5n_ns"] == pytest.approx(60, abs=0.5)
+    assert figures["interval2_5n_ns"] == pytest.approx(1e9 * (periods["b"] - PULSE_WIDTH), abs=0.5)
+    assert figures["residue_fc"] == pytest.approx(0.3, abs=0.003)
+    assert figures["residue_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_no_two_intervals_fails():
+    conversion = fusion.Conversion(5e-9, 1, 0, 1e-6, [7e-6], [1.025e-6, 7.025e-6])
+    with pytest.raises(fusion.RunError, match="two whole intervals"):
+        fusion.first_intervals(conversion)
 
 
 def test_channel_mc_run(tmp_path):
