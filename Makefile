@@ -2,13 +2,28 @@ COSIM_PORTS := drive status pulses_a cycles_a pulses_b cycles_b pulses_c cycles_
 
 PYTHON := build/venv/bin/python
 
-.PHONY: cosim channel test pytest clean
+.PHONY: cosim channel crossings test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
 
 channel: cosim
 	signoff sim signoff/channel.toml channel --corner tt
+
+# shortest bench of each block at the crossings of the specification's ranges,
+# nominal; every log is kept and a failed run does not stop the others
+CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := loop loop_boost ota_step offset delay startup cout channel
+
+crossings: cosim
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: exit $$?"; \
+	    done; \
+	done
+	grep -h -e '^row' -e 'error' build/crossings/*.log
 
 test: pytest cosim
 	signoff run signoff/channel.toml

@@ -30,6 +30,48 @@ Benches
 The start-up measure voided its run
    The start-up bench first set its settling band in a ``.meas`` with ``par()`` in the ``when`` value, which ngspice cannot substitute, and the run stopped with a fatal error. The band is now computed in the control block and passed to ``meas`` as a variable. The settling time is clamped at zero where the current is already inside its band when the ramp ends, because a negative time would meet the limit only by its sign.
 
+Comparator, second cut
+----------------------
+
+The PMOS input pair starved
+   With standard-threshold PMOS devices the input pair's threshold is 1.08 V to 1.16 V at ss_cold, so the shifted inputs left it below threshold. The pair is now lvt, with 0.31 V of Vsg above threshold at ss_cold and 1.71 V.
+
+Zero-current state at power-up
+   With the follower sinks biased from ``b``, a supply ramp could leave ``b`` low, the sinks off and the follower outputs floating high, so the self-biased loop stayed at zero current. A minimum device from the follower output to ``b`` pulls ``b`` up only in that state. Start-up at ss_cold settles in 0.59 us with no creep.
+
+First stage lag of 4 ns
+   Without a load resistor the first stage's output railed and had to slew back after the crossing, and the next stage's gate and Miller capacitance added 1.4 ns. A resistor from ``o`` to ``b`` now limits the first stage's gain to about 8, and the second stage is narrower and cascoded.
+
+Early trip at ff_hot
+   The output stage's load was biased from the threshold input, and channel-length modulation of its short lvt PMOS made the comparator trip up to 1.6 mV early at ff_hot, which also made the delay look up to 4 ns too short. The load is now copied from a replica of the mirror diode, so the stage trips where the mirror is balanced at every corner.
+
+False trips in the DC offset sweep
+   Under mismatch the DC sweep needed gmin stepping at almost every point and sometimes settled on a wrong operating point, so 5 of 30 samples read about -25 mV. The same samples read +1.4 mV and +4.6 mV on a transient ramp. The offset bench now ramps the input at 1 mV/us, which adds under 0.02 mV of lag.
+
+Reset switch too resistive
+   The standard-threshold transmission gate had over 100 kohm at mid-swing at ss_cold. The switch is now an lvt pair with at most 8.4 kohm.
+
+Core layout
+-----------
+
+Out node at 26 fF of wiring
+   The first drawing put met4 over the whole MIM, which Magic extracted as 3.6 fF from ``in`` to ``out``, and long parallel tracks added the rest. Met4 now covers only the via3 cluster of the top plate, ``out`` takes the lowest track with the track above kept clear, and the columns beside its strap stay free.
+
+Extracted delay of 44.7 ns
+   A weakly driven comparator node carried 12 fF of wiring. Devices are now ordered by the nets they share, weighted by how weakly each net is driven, rows snake from one to the next and share gate contacts.
+
+Matched pair drawn in the wrong row
+   A pattern meant for the input pair also matched the output stage's devices. The matched groups are now named exactly.
+
+Narrow fingers changed the mirror
+   Splitting a 1 um load mirror into 0.5 um fingers raised the delay from 16.3 ns to 19.3 ns with no wiring, because the model treats narrow devices differently and the mirror's partners stayed single. Fingers of matched pairs are now at least 1 um wide.
+
+MIM width and length swapped
+   Magic reads a MIM's width along x, so a non-square capacitor came out with w and l exchanged. w is now drawn along x.
+
+DRC findings while drawing
+   KLayout flagged a 25 nm lvtn gap between abutting low-threshold devices, Magic flagged a dummy's gate bar without met1 enclosure and notches between close via landings on narrow tracks. lvtn now reaches the device edges, the bar spans both contacts and close landings are merged.
+
 Open misses of the first cut
 ----------------------------
 
