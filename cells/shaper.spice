@@ -56,10 +56,4 @@ xrst_b vdda vssa q rst_b shaper_driver
 xrst vdda vssa rst_b rst shaper_driver
 xpulse_b vdda vssa q pulse_b shaper_inv
 xpulse vdda vssa pulse_b pulse shaper_driver
-
-* wire loads
-cw_q q vssa 2f
-cw_rst rst vssa 3f
-cw_rst_b rst_b vssa 3f
-cw_boost boost vssa 3f
 .ends shaper

@@ -1,0 +1,527 @@
+import fnmatch
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "core"
+
+# placement rules
+# A section starts new rows. Its fixed members come first in the order given, the
+# rest follow by shared nets. Members are kind:pattern on the flat device name.
+MATCHED = [("xcmp/xn1", "xcmp/xn2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xf1", "xcmp/xf2"),
+           ("xcmp/xa", "xcmp/xb"), ("xcmp/xml", "xcmp/xmr")]
+SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
+            (["*:xcmp/xf[12]", "*:xcmp/xn[12]"], "*:xcmp/*"),
+            ([], "cap:*"),
+            ([], "*:*")]
+QUIET = ["out"]
+LABELLED = ["cmp", "rst"]
+SUPPLIES = ["vdda", "vssa"]
+ROW_LIMIT = 36000
+FINGER_LIMIT = 2000
+
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+          "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+          "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+          "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
+LABEL = (69, 5)
+
+# lengths in nm; every pin rises on met1 into the channel above its row
+TAP_TOP = 290
+DIFF_Y = 600
+STUB = 130
+PIN_PITCH = 420
+TRACK_PITCH = 460
+SPINE_PITCH = 660
+CAP_CLEARANCE = 700
+
+
+def snap(value):
+    return 5 * round(value / 5)
+
+
+# netlist
+
+class Device:
+    def __init__(self, name, model, pins, width, length):
+        self.name, self.model, self.pins, self.w, self.l = name, model, pins, width, length
+        self.kind = "cap" if "cap_mim" in model else "p" if "pfet" in model else "n"
+
+
+def read_spice(path, subcircuits):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        card = words[0].lower()
+        if card == ".include":
+            read_spice(path.parent / words[1].strip("'\""), subcircuits)
+        elif card == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            body = subcircuits[words[1].lower()] = (ports, [])
+        elif card == ".ends":
+            body = None
+        elif body is not None and not card.startswith("."):
+            body[1].append([word.lower() for word in words])
+
+
+def flatten(subcircuits, name, prefix="", nets=None, devices=None):
+    devices = [] if devices is None else devices
+    ports, body = subcircuits[name]
+    nets = nets or {port: port for port in ports}
+    for words in body:
+        if not words[0].startswith("x"):
+            sys.exit(f"{prefix}{words[0]}: only kit devices and subcircuits can be drawn")
+        nodes = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        model, pins = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
+        if model in subcircuits:
+            flatten(subcircuits, model, prefix + words[0] + "/", dict(zip(subcircuits[model][0], pins)), devices)
+        else:
+            size = {key: round(float(values[key].rstrip("u")) * 1000) for key in ("w", "l")}
+            devices.append(Device(prefix + words[0], model, pins, size["w"], size["l"]))
+    return devices
+
+
+# drawing
+
+class Canvas:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(TOP)
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def cut(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL)).insert(db.Text(text, x, y))
+
+
+class Mos:
+    """One diffusion island: fingers with their gate nets, contacted strips between them, a tap strip below.
+
+    Strips and gates on the body net go down to the tap's rail; the rest rise as pins. Only the
+    first of a run of abutting blocks raises its rail as a body pin.
+    """
+
+    def __init__(self, model, width, length, gates, strips, body):
+        self.model, self.w, self.l, self.gates, self.strips, self.body = model, width, length, gates, strips, body
+        self.kind = "p" if "pfet" in model else "n"
+        self.nets = set(gates + strips + [body])
+        self.edge = snap(max(140, PIN_PITCH - length / 2))
+        self.height = DIFF_Y + width + 495
+        self.fit(True)
+
+    def fit(self, body_pin):
+        self.body_pin = body_pin
+        self.centres = [(720 if body_pin else 280) + i * (2 * self.edge + self.l) for i in range(len(self.strips))]
+        self.width = self.centres[-1] + 145 + 250
+
+    def draw(self, canvas, x, y):
+        box, cut, pins = canvas.box, canvas.cut, []
+        width, left, right = self.w, x + self.centres[0] - 145, x + self.centres[-1] + 145
+        top = y + DIFF_Y + width
+        pad = top + 235
+
+        # tap strip and rail
+        box("tap", x, y, x + self.width, y + TAP_TOP)
+        box("li", x, y + 60, x + self.width, y + 230)
+        box("m1", x, y + 30, x + self.width, y + 260)
+        for cx in range(x + 205, x + self.width - 204, 340):
+            cut("licon", cx, y + 145, 170)
+        for cx in range(x + 215, x + self.width - 214, 360):
+            cut("mcon", cx, y + 145, 170)
+        if self.body_pin:
+            pins.append((x + 300, y + 30, self.body))
+
+        # gates on the body net join a neighbouring strip on it
+        tied = {}
+        for i, net in enumerate(self.gates):
+            side = next((j for j in (i, i + 1) if self.strips[j] == self.body), None)
+            if net == self.body and side is not None:
+                tied[i] = side
+
+        # diffusion and contacted strips
+        box("diff", left, y + DIFF_Y, right, top)
+        count = max(1, (width + 50) // 340)
+        low = y + DIFF_Y + snap((width - (2 * count - 1) * 170) / 2)
+        high = low + (2 * count - 1) * 170
+        mcons = max(1, (high - low + 180) // 360)
+        first = snap((low + high) / 2 - (mcons - 1) * 180)
+        for j, (cx, net) in enumerate(zip(self.centres, self.strips)):
+            cx += x
+            for i in range(count):
+                box("licon", cx - 85, low + 340 * i, cx + 85, low + 340 * i + 170)
+            box("li", cx - 85, low - 90, cx + 85, high + 90)
+            for i in range(mcons):
+                cut("mcon", cx, first + 360 * i, 170)
+            if net != self.body:
+                pins.append((cx, first - 85 - 60, net))
+            else:
+                box("m1", cx - STUB, y + 30, cx + STUB, pad + 230 if j in tied.values() else first + (mcons - 1) * 360 + 145)
+
+        # gates, contacted above the diffusion; neighbours on one net share a poly bar and a contact
+        for i, net in enumerate(self.gates):
+            gx = x + self.centres[i] + self.edge
+            cx = gx + snap(self.l / 2)
+            box("poly", gx, y + DIFF_Y - 130, gx + self.l, pad + 250)
+            box("poly", cx - 135, pad - 80, cx + 135, pad + 250)
+            if i and self.gates[i - 1] == net and i not in tied:
+                box("poly", cx - 2 * self.edge - self.l, pad - 80, cx, pad + 250)
+                continue
+            box("licon", cx - 85, pad, cx + 85, pad + 170)
+            box("npc", cx - 185, pad - 100, cx + 185, pad + 270)
+            box("li", cx - 85, pad - 90, cx + 85, pad + 260)
+            box("mcon", cx - 85, pad, cx + 85, pad + 170)
+            if i in tied:
+                strip = x + self.centres[tied[i]]
+                box("m1", min(strip, cx) - STUB, pad - 60, max(strip, cx) + STUB, pad + 230)
+            else:
+                pins.append((cx, pad - 60, net))
+
+        # implants and wells
+        own, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
+        box(own, x, y + DIFF_Y - 125, x + self.width, top + 125)
+        box(other, x, y - 125, x + self.width, y + TAP_TOP + 125)
+        if self.kind == "p":
+            box("nwell", x - 300, y - 180, x + self.width + 300, top + 180)
+        if self.model.endswith("_lvt"):
+            box("lvtn", min(left - 180, x), y + DIFF_Y - 180, x + self.width, top + 180)
+        return pins
+
+
+class Mim:
+    """A MIM capacitor: the bottom plate reaches up to a via stack, the top plate through met4 to another."""
+
+    def __init__(self, device):
+        self.device, self.body, self.kind = device, None, "cap"
+        self.nets = set(device.pins)
+        self.w, self.l = device.l, device.w
+        self.width = self.w + 1800
+        self.height = 1300 + self.l + 1950
+
+    def draw(self, canvas, x, y):
+        box, cut = canvas.box, canvas.cut
+        x0, y0 = x + 900, y + 1300
+        x1, y1 = x0 + self.w, y0 + self.l
+        box("capm", x0, y0, x1, y1)
+        box("m3", x0 - 140, y0 - 140, x1 + 140, y1 + 700)
+
+        # met4 covers only the top-plate contacts, because Magic counts met4 over met3
+        # as wiring capacitance even where the top plate lies between them
+        tx, ty = x0 + 540, y1 + 1700
+        for cx in (tx - 200, tx + 200):
+            for cy in (y1 - 340, y1 - 740):
+                cut("via3", cx, cy, 200)
+        box("m4", tx - 365, y1 - 905, tx + 365, y1 - 175)
+        box("m4", tx - 200, y1 - 905, tx + 200, ty + 250)
+        box("m3", tx - 250, ty - 250, tx + 250, ty + 250)
+        cut("via3", tx, ty, 200)
+
+        # via stacks up to met1
+        top, bottom = self.device.pins
+        bx, by = x1 - 300, y1 + 450
+        for cx, cy in ((tx, ty), (bx, by)):
+            cut("via2", cx, cy, 200)
+            box("m2", cx - 185, cy - 185, cx + 185, cy + 185)
+            cut("via1", cx, cy, 150)
+        return [(tx, ty - 160, top), (bx, by - 160, bottom)]
+
+
+# placement
+
+def single(device):
+    drain, gate, source, body = device.pins
+    count = max(1, math.ceil(device.w / FINGER_LIMIT))
+    while count > 1 and device.w / count < 420:
+        count -= 1
+    strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
+    return [Mos(device.model, snap(device.w / count), device.l, [gate] * count, strips, body)]
+
+
+def matched(one, two):
+    """The pair's fingers in common-centroid order between two dummies, sharing the terminal that the pair shares."""
+    if (one.model, one.w, one.l, one.pins[3]) != (two.model, two.w, two.l, two.pins[3]):
+        sys.exit(f"{one.name} and {two.name} differ, so they cannot be matched")
+    shared = next((net for net in (one.pins[0], one.pins[2]) if net in (two.pins[0], two.pins[2])), None)
+    if shared is None:
+        sys.exit(f"{one.name} and {two.name} share no source or drain")
+    own = {id(device): next(net for net in (device.pins[0], device.pins[2]) if net != shared) for device in (one, two)}
+    count = next((n for n in (2, 4) if 420 <= one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
+    devices = [one if letter == "a" else two for letter in {4: "aabbbbaa", 2: "abba", 1: "ab"}[count]]
+
+    # a strip between the two devices carries the shared net, the others alternate
+    kinds = [None] + ["shared" if a is not b else None for a, b in zip(devices, devices[1:])] + [None]
+    for _ in kinds:
+        for i, kind in enumerate(kinds):
+            near = [kinds[j] for j in (i - 1, i + 1) if 0 <= j < len(kinds) and kinds[j]]
+            if kind is None and near:
+                kinds[i] = "own" if near[0] == "shared" else "shared"
+    strips = [shared if kind == "shared" else own[id(devices[max(0, min(i, len(devices)) - 1) if i else 0])]
+              for i, kind in enumerate(kinds)]
+    for i, device in enumerate(devices):
+        if {strips[i], strips[i + 1]} != {shared, own[id(device)]}:
+            sys.exit(f"no common-centroid order for {one.name} and {two.name}")
+    body, width = one.pins[3], one.w // count
+    group = Mos(one.model, width, one.l, [device.pins[1] for device in devices], strips, body)
+    return [Mos(one.model, width, one.l, [body], [body, body], body), group, Mos(one.model, width, one.l, [body], [body, body], body)]
+
+
+def arrange(units, fixed):
+    """The fixed units in their order, then each next one the unit sharing the most recently used signal nets."""
+    placed, rest, last = units[:fixed], units[fixed:], {}
+    for step, unit in enumerate(placed):
+        last.update({net: step for net in unit[1]})
+    while rest:
+        step = len(placed)
+        best = max(rest, key=lambda unit: (sum(1 / (step - last[net]) for net in unit[1] if net in last), -rest.index(unit)))
+        rest.remove(best)
+        placed.append(best)
+        last.update({net: step for net in best[1]})
+
+    # then single moves while they shorten the summed net spans
+    users = {}
+    for _, nets in placed:
+        for net in nets:
+            users[net] = users.get(net, 0) + 1
+
+    def length(order):
+        x, spans = 0, {}
+        for blocks, nets in order:
+            size = sum(block.width for block in blocks)
+            for net in nets:
+                low, high = spans.get(net, (x + size / 2, x + size / 2))
+                spans[net] = (min(low, x + size / 2), x + size / 2)
+            x += size
+        return sum((high - low) / users[net] for net, (low, high) in spans.items())
+
+    best = length(placed)
+    for _ in range(20):
+        moved = False
+        for i in range(fixed, len(placed)):
+            for j in range(fixed, len(placed)):
+                trial = placed[:i] + placed[i + 1:]
+                trial.insert(j, placed[i])
+                if (cost := length(trial)) < best:
+                    placed, best, moved = trial, cost, True
+        if not moved:
+            break
+    return placed
+
+
+def gap(left, right):
+    if "cap" in (left.kind, right.kind):
+        return 0
+    if left.kind != right.kind:
+        return 500
+    space = 0 if left.body == right.body else 1900 if left.kind == "p" else 400
+    return max(space, 0 if left.height == right.height else 400)
+
+
+def place(devices):
+    by_name = {device.name: device for device in devices}
+    pairs = {}
+    for names in MATCHED:
+        if all(name in by_name for name in names):
+            pairs[names[0]] = names
+        else:
+            print(f"note: the matched pair {' '.join(names)} is not in the schematic")
+    partner = {names[1]: names[0] for names in pairs.values()}
+
+    def take(member, left):
+        kind, pattern = member.split(":")
+        units = []
+        for device in devices:
+            name = partner.get(device.name, device.name)
+            if name in left and kind in ("*", device.kind) and fnmatch.fnmatchcase(device.name, pattern):
+                left.discard(name)
+                if device.kind == "cap":
+                    blocks = [Mim(device)]
+                elif name in pairs:
+                    left.discard(pairs[name][1])
+                    blocks = matched(*(by_name[n] for n in pairs[name]))
+                else:
+                    blocks = single(device)
+                units.append((blocks, {net for block in blocks for net in block.nets} - set(SUPPLIES)))
+        return units
+
+    rows, left = [], {device.name for device in devices}
+    for fixed, pool in SECTIONS:
+        units = [unit for member in fixed for unit in take(member, left)]
+        units = arrange(units + (take(pool, left) if pool else []), max(1, len(units)))
+
+        # fold into rows, every other one reversed so that the order snakes
+        section, row, length = [], [], 0
+        for blocks, _ in units:
+            size = sum(block.width for block in blocks)
+            if row and length + size > ROW_LIMIT:
+                section.append(row)
+                row, length = [], 0
+            row += blocks
+            length += size
+        if row:
+            section.append(row)
+        rows += section
+    if left:
+        sys.exit(f"no section takes {sorted(left)}")
+
+    # the order snakes from row to row, and a row of capacitors lies on the side where the last one ended
+    snaked, forward = [], True
+    for row in rows:
+        if row[0].kind == "cap":
+            snaked.append((row, not forward))
+        else:
+            snaked.append((row if forward else row[::-1], not forward))
+            forward = not forward
+    return snaked
+
+
+def positions(row):
+    for before, block in zip(row, row[1:]):
+        if block.kind != "cap":
+            block.fit(before.kind == "cap" or gap(before, block) > 0 or before.body != block.body)
+    xs, x = [], 0
+    for i, block in enumerate(row):
+        x += gap(row[i - 1], block) if i else 0
+        xs.append(x)
+        x += block.width
+    return xs, x
+
+
+# routing
+
+def assign_tracks(spans):
+    """First-fit packing of net spans into tracks, shortest first so that local nets lie next to their row.
+
+    Quiet nets go first, on the lowest track with the one above kept clear.
+    """
+    used, tracks = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in QUIET, item[1][1] - item[1][0], item[1])):
+        track = 0
+        while track < len(used) and any(low < end + 200 and start < high + 200 for start, end in used[track]):
+            track += 1
+        while len(used) <= track + 1:
+            used.append([])
+        used[track].append((low, high))
+        if net in QUIET:
+            used[track + 1].append((low - 1000, high + 1000))
+        tracks[net] = track
+    return tracks
+
+
+def main(output):
+    subcircuits = {}
+    read_spice(ROOT / "cells" / f"{TOP}.spice", subcircuits)
+    devices = flatten(subcircuits, TOP)
+    ports = subcircuits[TOP][0]
+    rows, reversed_rows = zip(*place(devices))
+
+    # x positions, reversed rows flush right
+    placed = [positions(row) for row in rows]
+    width = max(length for _, length in placed)
+    offsets = [[x + (width - length) * flush for x in xs] for flush, (xs, length) in zip(reversed_rows, placed)]
+    heights = [max(block.height for block in row) for row in rows]
+
+    def draw(canvas, bases):
+        layers = []
+        for row, xs, base, height in zip(rows, offsets, bases, heights):
+            layers.append([pin for block, x in zip(row, xs) for pin in block.draw(canvas, x, base + height - block.height)])
+        return layers
+
+    # pins first, since the spines and the channel heights follow from them
+    layers = draw(Canvas(), [0] * len(rows))
+    channels = {}
+    for k, pins in enumerate(layers):
+        for x, _, net in pins:
+            channels.setdefault(net, {}).setdefault(k, []).append(x)
+    blocked = [[(x - CAP_CLEARANCE, x + block.width + CAP_CLEARANCE) for block, x in zip(row, xs) if block.kind == "cap"]
+               for row, xs in zip(rows, offsets)]
+
+    # spines on met3 join the tracks of a net that several channels carry; they keep off the caps
+    spines, taken = {}, set()
+    for net, where in sorted(channels.items(), key=lambda item: (item[0] not in QUIET, -len(item[1]), item[0])):
+        if len(where) < 2:
+            continue
+        ranges = [(min(xs), max(xs)) for xs in where.values()]
+        every = sorted(x for xs in where.values() for x in xs)
+        middle = every[len(every) // 2]
+        crossed = [span for k in range(min(where) + 1, max(where) + 1) for span in blocked[k]]
+
+        def cost(column):
+            x = column * SPINE_PITCH
+            return sum(max(0, low - x) + max(0, x - high) for low, high in ranges), abs(x - middle)
+
+        free = [c for c in range(1, width // SPINE_PITCH + 40) if c not in taken
+                and not any(low - 165 < c * SPINE_PITCH < high + 165 for low, high in crossed)]
+        column = min(free, key=cost)
+        taken.update((column - 1, column, column + 1) if net in QUIET else (column,))
+        spines[net] = column * SPINE_PITCH
+
+    # tracks by left-edge packing, each channel above its row
+    spans, tracks = [], []
+    for k, pins in enumerate(layers):
+        span = {}
+        for x, _, net in pins:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+        for net in span:
+            if net in spines:
+                span[net] = (min(span[net][0], spines[net]), max(span[net][1], spines[net]))
+        span = {net: (low - 215, high + 215) for net, (low, high) in span.items()}
+        spans.append(span)
+        tracks.append(assign_tracks(span))
+    bases, channel_bases, y = [], [], 0
+    for height, track in zip(heights, tracks):
+        bases.append(y)
+        top = y + height
+        channel_bases.append(top + 300)
+        y = max(top + 300 + 220 + (max(track.values()) + 1) * TRACK_PITCH, top + 1800) + 300
+
+    # the drawing
+    canvas = Canvas()
+    layers = draw(canvas, bases)
+    track_y = {}
+    for k, pins in enumerate(layers):
+        for net, track in tracks[k].items():
+            ty = track_y[(k, net)] = channel_bases[k] + 220 + track * TRACK_PITCH
+            canvas.box("m2", spans[k][net][0], ty - 140, spans[k][net][1], ty + 140)
+        for x, y0, net in pins:
+            ty = track_y[(k, net)]
+            canvas.box("m1", x - STUB, y0, x + STUB, ty + 160)
+            canvas.cut("via1", x, ty, 150)
+    for net, sx in spines.items():
+        ys = [track_y[(k, net)] for k in channels[net]]
+        canvas.box("m3", sx - 165, min(ys) - 165, sx + 165, max(ys) + 165)
+        for ty in ys:
+            canvas.cut("via2", sx, ty, 200)
+
+    # port and probe labels
+    for net in ports + LABELLED:
+        k = min(channels[net])
+        xs = channels[net][k]
+        canvas.label(net, snap((min(xs) + max(xs)) / 2), track_y[(k, net)])
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(output))
+    box = canvas.cell.dbbox()
+    print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {box.width():.2f} um by {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{TOP}.gds")
