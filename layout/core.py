@@ -29,7 +29,8 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44)}
 LABEL = (69, 5)
 
-# lengths in nm; every pin rises on met1 into the channel above its row
+# lengths in nm; every pin rises on met1 into the channel above its row, narrow between its
+# contacts and its via
 TAP_TOP = 290
 DIFF_Y = 600
 STUB = 130
@@ -148,7 +149,7 @@ class Mos:
         for cx in range(x + 215, x + self.width - 214, 360):
             cut("mcon", cx, y + 145, 170)
         if self.body_pin:
-            pins.append((x + 300, y + 30, self.body))
+            pins.append((x + 300, y + 30, y + 260, self.body))
 
         # gates on the body net join a neighbouring strip on it
         tied = {}
@@ -172,7 +173,7 @@ class Mos:
             for i in range(mcons):
                 cut("mcon", cx, first + 360 * i, 170)
             if net != self.body:
-                pins.append((cx, first - 85 - 60, net))
+                pins.append((cx, first - 145, first + (mcons - 1) * 360 + 145, net))
             else:
                 box("m1", cx - STUB, y + 30, cx + STUB, pad + 230 if j in tied.values() else first + (mcons - 1) * 360 + 145)
 
@@ -193,7 +194,7 @@ class Mos:
                 strip = x + self.centres[tied[i]]
                 box("m1", min(strip, cx) - STUB, pad - 60, max(strip, cx) + STUB, pad + 230)
             else:
-                pins.append((cx, pad - 60, net))
+                pins.append((cx, pad - 60, pad + 230, net))
 
         # implants and wells
         own, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
@@ -241,7 +242,7 @@ class Mim:
             cut("via2", cx, cy, 200)
             box("m2", cx - 185, cy - 185, cx + 185, cy + 185)
             cut("via1", cx, cy, 150)
-        return [(tx, ty - 160, top), (bx, by - 160, bottom)]
+        return [(tx, ty - 160, ty + 160, top), (bx, by - 160, by + 160, bottom)]
 
 
 # placement
@@ -257,14 +258,10 @@ def single(device):
 
 def matched(one, two):
     """The pair's fingers in common-centroid order between two dummies, sharing the terminal that the pair shares."""
-    if (one.model, one.w, one.l, one.pins[3]) != (two.model, two.w, two.l, two.pins[3]):
-        sys.exit(f"{one.name} and {two.name} differ, so they cannot be matched")
-    shared = next((net for net in (one.pins[0], one.pins[2]) if net in (two.pins[0], two.pins[2])), None)
-    if shared is None:
-        sys.exit(f"{one.name} and {two.name} share no source or drain")
+    shared = next(net for net in (one.pins[0], one.pins[2]) if net in (two.pins[0], two.pins[2]))
     own = {id(device): next(net for net in (device.pins[0], device.pins[2]) if net != shared) for device in (one, two)}
-    count = next((n for n in (2, 4) if 420 <= one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
-    devices = [one if letter == "a" else two for letter in {4: "aabbbbaa", 2: "abba", 1: "ab"}[count]]
+    count = next((n for n in range(2, one.w // 420 + 1, 2) if one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
+    devices = [one if letter == "a" else two for letter in ("abba" * (count // 2) if count > 1 else "ab")]
 
     # a strip between the two devices carries the shared net, the others alternate
     kinds = [None] + ["shared" if a is not b else None for a, b in zip(devices, devices[1:])] + [None]
@@ -283,7 +280,7 @@ def matched(one, two):
     return [Mos(one.model, width, one.l, [body], [body, body], body), group, Mos(one.model, width, one.l, [body], [body, body], body)]
 
 
-def arrange(units, fixed):
+def arrange(units, fixed, weights):
     """The fixed units in their order, then each next one the unit sharing the most recently used signal nets."""
     placed, rest, last = units[:fixed], units[fixed:], {}
     for step, unit in enumerate(placed):
@@ -295,12 +292,7 @@ def arrange(units, fixed):
         placed.append(best)
         last.update({net: step for net in best[1]})
 
-    # then single moves while they shorten the summed net spans
-    users = {}
-    for _, nets in placed:
-        for net in nets:
-            users[net] = users.get(net, 0) + 1
-
+    # then moves and swaps of units while they shorten the weighted net spans
     def length(order):
         x, spans = 0, {}
         for blocks, nets in order:
@@ -309,19 +301,24 @@ def arrange(units, fixed):
                 low, high = spans.get(net, (x + size / 2, x + size / 2))
                 spans[net] = (min(low, x + size / 2), x + size / 2)
             x += size
-        return sum((high - low) / users[net] for net, (low, high) in spans.items())
+        return sum((high - low) * weights[net] for net, (low, high) in spans.items())
+
+    def trials(order):
+        for i in range(fixed, len(order)):
+            for j in range(fixed, len(order)):
+                moved = order[:i] + order[i + 1:]
+                moved.insert(j, order[i])
+                yield moved
+                swapped = list(order)
+                swapped[i], swapped[j] = order[j], order[i]
+                yield swapped
 
     best = length(placed)
-    for _ in range(20):
-        moved = False
-        for i in range(fixed, len(placed)):
-            for j in range(fixed, len(placed)):
-                trial = placed[:i] + placed[i + 1:]
-                trial.insert(j, placed[i])
-                if (cost := length(trial)) < best:
-                    placed, best, moved = trial, cost, True
-        if not moved:
+    for _ in range(30):
+        cost, trial = min(((length(trial), trial) for trial in trials(placed)), key=lambda pair: pair[0], default=(best, placed))
+        if cost >= best - 1:
             break
+        placed, best = trial, cost
     return placed
 
 
@@ -338,10 +335,15 @@ def place(devices):
     by_name = {device.name: device for device in devices}
     pairs = {}
     for names in MATCHED:
-        if all(name in by_name for name in names):
-            pairs[names[0]] = names
+        one, two = (by_name.get(name) for name in names)
+        if not (one and two):
+            print(f"note: the matched pair {' '.join(names)} is not in the schematic, so it is not drawn as one")
+        elif (one.model, one.w, one.l, one.pins[3]) != (two.model, two.w, two.l, two.pins[3]):
+            print(f"note: {' and '.join(names)} differ in size or body, so they are not drawn as a pair")
+        elif not {one.pins[0], one.pins[2]} & {two.pins[0], two.pins[2]}:
+            print(f"note: {' and '.join(names)} share no source or drain, so they are not drawn as a pair")
         else:
-            print(f"note: the matched pair {' '.join(names)} is not in the schematic")
+            pairs[names[0]] = names
     partner = {names[1]: names[0] for names in pairs.values()}
 
     def take(member, left):
@@ -361,10 +363,20 @@ def place(devices):
                 units.append((blocks, {net for block in blocks for net in block.nets} - set(SUPPLIES)))
         return units
 
+    # a net weighs more the less current its sources and drains can carry
+    drive = {}
+    for device in devices:
+        for net in device.pins[0:3:2] if device.kind != "cap" else device.pins:
+            drive[net] = drive.get(net, 0) + (device.w / device.l if device.kind != "cap" else 0)
+    weights = {net: 1 / (0.5 + conductance) for net, conductance in drive.items()}
+    for device in devices:
+        for net in device.pins:
+            weights.setdefault(net, 2)
+
     rows, left = [], {device.name for device in devices}
     for fixed, pool in SECTIONS:
         units = [unit for member in fixed for unit in take(member, left)]
-        units = arrange(units + (take(pool, left) if pool else []), max(1, len(units)))
+        units = arrange(units + (take(pool, left) if pool else []), max(1, len(units)), weights)
 
         # fold into rows, every other one reversed so that the order snakes
         section, row, length = [], [], 0
@@ -448,7 +460,7 @@ def main(output):
     layers = draw(Canvas(), [0] * len(rows))
     channels = {}
     for k, pins in enumerate(layers):
-        for x, _, net in pins:
+        for x, _, _, net in pins:
             channels.setdefault(net, {}).setdefault(k, []).append(x)
     blocked = [[(x - CAP_CLEARANCE, x + block.width + CAP_CLEARANCE) for block, x in zip(row, xs) if block.kind == "cap"]
                for row, xs in zip(rows, offsets)]
@@ -477,7 +489,7 @@ def main(output):
     spans, tracks = [], []
     for k, pins in enumerate(layers):
         span = {}
-        for x, _, net in pins:
+        for x, _, _, net in pins:
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
         for net in span:
@@ -486,12 +498,13 @@ def main(output):
         span = {net: (low - 215, high + 215) for net, (low, high) in span.items()}
         spans.append(span)
         tracks.append(assign_tracks(span))
+    # over transistors the first track may cross the gate contacts, since pins rise on met1 under it
     bases, channel_bases, y = [], [], 0
-    for height, track in zip(heights, tracks):
+    for row, height, track in zip(rows, heights, tracks):
         bases.append(y)
         top = y + height
-        channel_bases.append(top + 300)
-        y = max(top + 300 + 220 + (max(track.values()) + 1) * TRACK_PITCH, top + 1800) + 300
+        channel_bases.append(top + (300 if any(block.kind == "cap" for block in row) else -100))
+        y = max(channel_bases[-1] + 220 + (max(track.values()) + 1) * TRACK_PITCH, top + 1800) + 300
 
     # the drawing
     canvas = Canvas()
@@ -501,9 +514,11 @@ def main(output):
         for net, track in tracks[k].items():
             ty = track_y[(k, net)] = channel_bases[k] + 220 + track * TRACK_PITCH
             canvas.box("m2", spans[k][net][0], ty - 140, spans[k][net][1], ty + 140)
-        for x, y0, net in pins:
+        for x, y0, y1, net in pins:
             ty = track_y[(k, net)]
-            canvas.box("m1", x - STUB, y0, x + STUB, ty + 160)
+            canvas.box("m1", x - STUB, y0, x + STUB, y1)
+            canvas.box("m1", x - 85, y1, x + 85, ty)
+            canvas.box("m1", x - STUB, ty - 160, x + STUB, ty + 160)
             canvas.cut("via1", x, ty, 150)
     for net, sx in spines.items():
         ys = [track_y[(k, net)] for k in channels[net]]
