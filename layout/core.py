@@ -509,22 +509,35 @@ def main(output):
     # the drawing
     canvas = Canvas()
     layers = draw(canvas, bases)
-    track_y = {}
+    track_y, landings = {}, {}
     for k, pins in enumerate(layers):
         for net, track in tracks[k].items():
             ty = track_y[(k, net)] = channel_bases[k] + 220 + track * TRACK_PITCH
-            canvas.box("m2", spans[k][net][0], ty - 140, spans[k][net][1], ty + 140)
+            canvas.box("m2", spans[k][net][0], ty - 85, spans[k][net][1], ty + 85)
         for x, y0, y1, net in pins:
             ty = track_y[(k, net)]
             canvas.box("m1", x - STUB, y0, x + STUB, y1)
             canvas.box("m1", x - 85, y1, x + 85, ty)
             canvas.box("m1", x - STUB, ty - 160, x + STUB, ty + 160)
             canvas.cut("via1", x, ty, 150)
+            landings.setdefault(ty, []).append((x - 160, x + 160))
     for net, sx in spines.items():
         ys = [track_y[(k, net)] for k in channels[net]]
         canvas.box("m3", sx - 165, min(ys) - 165, sx + 165, max(ys) + 165)
         for ty in ys:
             canvas.cut("via2", sx, ty, 200)
+            landings.setdefault(ty, []).append((sx - 185, sx + 185))
+
+    # the tracks widen at their vias, and landings closer than the spacing rule merge
+    for ty, spans_here in landings.items():
+        merged = []
+        for low, high in sorted(spans_here):
+            if merged and low < merged[-1][1] + 140:
+                merged[-1][1] = max(merged[-1][1], high)
+            else:
+                merged.append([low, high])
+        for low, high in merged:
+            canvas.box("m2", low, ty - 140, high, ty + 140)
 
     # port and probe labels
     for net in ports + LABELLED:
