@@ -368,7 +368,7 @@ def place(devices):
     for device in devices:
         for net in device.pins[0:3:2] if device.kind != "cap" else device.pins:
             drive[net] = drive.get(net, 0) + (device.w / device.l if device.kind != "cap" else 0)
-    weights = {net: 1 / (0.5 + conductance) for net, conductance in drive.items()}
+    weights = {net: 1 / (0.5 + conductance) ** 2 for net, conductance in drive.items()}
     for device in devices:
         for net in device.pins:
             weights.setdefault(net, 2)
@@ -378,18 +378,25 @@ def place(devices):
         units = [unit for member in fixed for unit in take(member, left)]
         units = arrange(units + (take(pool, left) if pool else []), max(1, len(units)), weights)
 
-        # fold into rows, every other one reversed so that the order snakes
-        section, row, length = [], [], 0
-        for blocks, _ in units:
-            size = sum(block.width for block in blocks)
-            if row and length + size > ROW_LIMIT:
-                section.append(row)
-                row, length = [], 0
-            row += blocks
-            length += size
-        if row:
-            section.append(row)
-        rows += section
+        # fold into rows, breaking where the nets that cross the break weigh least
+        start = 0
+        while start < len(units):
+            ends, length = [], 0
+            for end in range(start, len(units)):
+                length += sum(block.width for block in units[end][0])
+                if end > start and length > ROW_LIMIT:
+                    break
+                ends.append((end + 1, length))
+            if ends[-1][0] < len(units):
+                def crossing(end):
+                    before = set().union(*(nets for _, nets in units[start:end]))
+                    after = set().union(*(nets for _, nets in units[end:]))
+                    return sum(weights[net] for net in before & after)
+                end = min((end for end, length in ends if length >= 0.7 * ROW_LIMIT), key=crossing, default=ends[-1][0])
+            else:
+                end = len(units)
+            rows.append([block for blocks, _ in units[start:end] for block in blocks])
+            start = end
     if left:
         sys.exit(f"no section takes {sorted(left)}")
 
@@ -485,7 +492,7 @@ def main(output):
         taken.update((column - 1, column, column + 1) if net in QUIET else (column,))
         spines[net] = column * SPINE_PITCH
 
-    # tracks by left-edge packing, each channel above its row
+    # tracks in the channel above each row
     spans, tracks = [], []
     for k, pins in enumerate(layers):
         span = {}
