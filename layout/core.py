@@ -15,12 +15,11 @@ MATCHED = [("xcmp/xn1", "xcmp/xn2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xf1", "xcm
            ("xcmp/xa", "xcmp/xb"), ("xcmp/xml", "xcmp/xmr")]
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
             (["*:xcmp/xf[12]", "*:xcmp/xn[12]"], "*:xcmp/*"),
-            ([], "cap:*"),
             ([], "*:*")]
 QUIET = ["out"]
 LABELLED = ["cmp", "rst"]
 SUPPLIES = ["vdda", "vssa"]
-ROW_LIMIT = 36000
+ROW_LIMIT = 48000
 FINGER_LIMIT = 2000
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -260,7 +259,7 @@ def matched(one, two):
     """The pair's fingers in common-centroid order between two dummies, sharing the terminal that the pair shares."""
     shared = next(net for net in (one.pins[0], one.pins[2]) if net in (two.pins[0], two.pins[2]))
     own = {id(device): next(net for net in (device.pins[0], device.pins[2]) if net != shared) for device in (one, two)}
-    count = next((n for n in range(2, one.w // 420 + 1, 2) if one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
+    count = next((n for n in range(2, one.w // 1000 + 1, 2) if one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
     devices = [one if letter == "a" else two for letter in ("abba" * (count // 2) if count > 1 else "ab")]
 
     # a strip between the two devices carries the shared net, the others alternate
@@ -363,15 +362,16 @@ def place(devices):
                 units.append((blocks, {net for block in blocks for net in block.nets} - set(SUPPLIES)))
         return units
 
-    # a net weighs more the less current its sources and drains can carry
+    # a net weighs more the less current its sources and drains can carry, and a capacitor's
+    # nets most, since their wiring adds straight to a timing capacitor
     drive = {}
     for device in devices:
-        for net in device.pins[0:3:2] if device.kind != "cap" else device.pins:
-            drive[net] = drive.get(net, 0) + (device.w / device.l if device.kind != "cap" else 0)
-    weights = {net: 1 / (0.5 + conductance) ** 2 for net, conductance in drive.items()}
+        for net in device.pins[0:3:2] if device.kind != "cap" else []:
+            drive[net] = drive.get(net, 0) + device.w / device.l
+    weights = {net: 1 / (0.5 + conductance) ** 3 for net, conductance in drive.items()}
     for device in devices:
         for net in device.pins:
-            weights.setdefault(net, 2)
+            weights[net] = 2 if device.kind == "cap" else weights.get(net, 2)
 
     rows, left = [], {device.name for device in devices}
     for fixed, pool in SECTIONS:
