@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "core"
 
 # placement rules
-# A section starts new rows. Its fixed members come first in the order given, the
-# rest follow by shared nets. Members are kind:pattern on the flat device name.
+# a section starts new rows. its fixed members come first in the order given, and the
+# rest follow by the nets they share. members are kind:pattern on flat device names.
 MATCHED = [("xcmp/xn1", "xcmp/xn2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xf1", "xcmp/xf2"),
            ("xcmp/xa", "xcmp/xb"), ("xcmp/xml", "xcmp/xmr")]
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
@@ -114,10 +114,10 @@ class Canvas:
 
 
 class Mos:
-    """One diffusion island: fingers with their gate nets, contacted strips between them, a tap strip below.
+    """One diffusion island of fingers and contacted strips, with a tap strip below.
 
-    Strips and gates on the body net go down to the tap's rail; the rest rise as pins. Only the
-    first of a run of abutting blocks raises its rail as a body pin.
+    Strips and gates on the body net go down to the tap's rail, and the others rise as pins.
+    Only the first of a run of abutting blocks raises its rail as a body pin.
     """
 
     def __init__(self, model, width, length, gates, strips, body):
@@ -207,7 +207,7 @@ class Mos:
 
 
 class Mim:
-    """A MIM capacitor: the bottom plate reaches up to a via stack, the top plate through met4 to another."""
+    """A MIM capacitor whose bottom plate reaches up to a via stack, and whose top plate reaches another through met4."""
 
     def __init__(self, device):
         self.device, self.body, self.kind = device, None, "cap"
