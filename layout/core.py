@@ -212,7 +212,7 @@ class Mim:
     def __init__(self, device):
         self.device, self.body, self.kind = device, None, "cap"
         self.nets = set(device.pins)
-        self.w, self.l = device.l, device.w
+        self.w, self.l = device.w, device.l
         self.width = self.w + 1800
         self.height = 1300 + self.l + 1950
 
