@@ -1,8 +1,10 @@
 COSIM_PORTS := drive status pulses_a cycles_a pulses_b cycles_b pulses_c cycles_c
 
 PYTHON := build/venv/bin/python
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+CORE_CELLS := cells/core.spice cells/comparator.spice cells/shaper.spice
 
-.PHONY: cosim channel crossings test pytest clean
+.PHONY: cosim channel gds picture core crossings test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
@@ -10,12 +12,21 @@ cosim: build/cosim/control3.so
 channel: cosim
 	signoff sim signoff/channel.toml channel --corner tt
 
+gds: build/gds/core.gds
+
+# the picture is committed, so it is remade only on request
+picture: build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/core_layout.png
+
+core: build/gds/core.gds
+	signoff run signoff/core.toml
+
 # shortest bench of each block at the crossings of the specification's ranges,
 # nominal; every log is kept and a failed run does not stop the others
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := loop loop_boost ota_step offset delay startup cout channel
 
-crossings: cosim
+crossings: cosim build/gds/core.gds
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -25,8 +36,11 @@ crossings: cosim
 	done
 	grep -h -e '^row' -e 'error' build/crossings/*.log
 
-test: pytest cosim
-	signoff run signoff/channel.toml
+# both configurations run whole, and either one failing fails the target
+test: pytest cosim build/gds/core.gds
+	status=0; for config in signoff/core.toml signoff/channel.toml; do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +58,9 @@ build/cosim/control3.so: rtl/cosim/control3.v rtl/conversion_control.sv
 	cd build/cosim && ngspice vlnggen -- --top-module control3 ../../rtl/cosim/control3.v ../../rtl/conversion_control.sv
 	test -f $@
 	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/control3_obj_dir/inputs.h $(@D)/control3_obj_dir/outputs.h | xargs)" = "$(COSIM_PORTS)"
+
+build/gds/core.gds: layout/core.py $(CORE_CELLS)
+	$(KLAYOUT_PYTHON) layout/core.py $@
 
 clean:
 	rm -rf build
