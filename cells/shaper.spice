@@ -4,8 +4,8 @@ xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 .ends shaper_inv
 
 .subckt shaper_driver vdda vssa a y
-xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edges on the switch gates
-xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edges on the switch gates
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp edges on the switch gates
+xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edges on the switch gates
 .ends shaper_driver
 
 .subckt shaper_nor2 vdda vssa a b y
@@ -19,7 +19,7 @@ xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xpa mid1 a vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series trio, three times the width
 xpb mid2 b mid1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series trio, three times the width
 xpc y c mid2 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series trio, three times the width
-xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
+xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the latch, on the delay path
 xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 xnc y c vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 .ends shaper_nor3
@@ -30,8 +30,16 @@ xnc y c vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast recovery
 xn y a tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xs tail vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbs mirror
-xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 fF, sets half of t_p
+xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ sets half of t_p
 .ends shaper_starved
+
+* the same stage with a smaller capacitor for the boost time
+.subckt shaper_starved_boost vdda vssa a vbs y
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast recovery
+xn y a tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
+xs tail vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbs mirror
+xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05 $ sets the boost time
+.ends shaper_starved_boost
 
 .subckt shaper vdda vssa cmp frc vbs rst rst_b boost boost_b pulse
 
@@ -39,26 +47,28 @@ xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 11 fF, sets half of t_p
 xset vdda vssa cmp frc q q_b shaper_nor3
 xclr vdda vssa q_b clear q shaper_nor2
 
-* chain runs only once frc has fallen
+* reset chain, runs once frc has fallen
 xgo vdda vssa q_b frc go shaper_nor2
-xgo_b vdda vssa go go_b shaper_inv
 xdelay1 vdda vssa go vbs half_b shaper_starved
 xhalf vdda vssa half_b half shaper_inv
 xdelay2 vdda vssa half vbs full_b shaper_starved
 xfull vdda vssa full_b clear shaper_inv
 
-* boost until the chain's half-way tap
-xboost vdda vssa go_b half boost shaper_nor2
+* boost from its own stage, started with the reset
+xboost_delay vdda vssa q vbs boost_end_b shaper_starved_boost
+xboost_end vdda vssa boost_end_b boost_end shaper_inv
+xboost vdda vssa q_b boost_end boost shaper_nor2
 xboost_b vdda vssa boost boost_b shaper_inv
 
-* switch drive and pulse
+* switch drive and pulse, one gate after the latch
+xrst vdda vssa q_b rst shaper_driver
 xrst_b vdda vssa q rst_b shaper_driver
-xrst vdda vssa rst_b rst shaper_driver
 xpulse_b vdda vssa q pulse_b shaper_inv
 xpulse vdda vssa pulse_b pulse shaper_driver
 
 * wire loads
 cw_q q vssa 2f
+cw_q_b q_b vssa 2f
 cw_rst rst vssa 3f
 cw_rst_b rst_b vssa 3f
 cw_boost boost vssa 3f
