@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. The table keeps every finding, its fix and the test or run that covers it. "Not covered yet" means that the covering test is part of work that is still listed in ``signoff/pending``.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. The table keeps every finding, its fix and the test or run that covers it. "Not covered yet" means that the covering test is part of work that is still listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,48 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - serious
      - The fusion script times the resets from the analog pulse edges of the same run and reports the 2 nA and 20 nA errors with both roundings at their worst.
      - fused_2n and fused_20n, and ``test_rounding_extremes_bracket_the_true_error``.
+   * - R10
+     - In channel_mc the 20 nA period spreads from 1336 ns to 1873 ns over 25 samples (code sigma 20%). Two samples rerun with boost disabled come within 1.7% of each other, so the spread is the change of the OTA's offset between boost and static bias, left unsettled when the switch opens.
+     - serious
+     - Boost ends from its own delay at least one static settling time before the switch opens at tt, and the OTA's devices run at matched inversion levels so that boost moves the offset little.
+     - code_sigma_20n, and the own rows boost_step_sigma (ota_step) and reset_settle_sigma (the input node at the switch opening, 30 samples).
+   * - R11
+     - One sample never converts, because each folding branch carries the difference of a 61 uA sink and a 54 uA half-tail, about 7 uA, and mismatch takes it to zero.
+     - serious
+     - Each folding branch carries at least 10 uA at typical and 6 uA at every corner and in every sample, from matched tail and sink units.
+     - The own rows fold_tt, fold_min and fold_min_mc (ota_step), and code_sigma_20n.
+   * - R12
+     - Dead time is 64 ns at tt and 58 ns at ff_hot against 37 ns. The comparator gives 13 to 24 ns of it and the hand-over T_x about 21 ns, because the output node carries about 80 fF.
+     - serious
+     - The comparator is at most 5 ns at ff_hot and 10 ns at ss_cold on the extracted core, and the whole output node is at most 36 fF.
+     - reset_delay on the extracted core, the own rows core_delay (signoff/core.toml) and cout_max (cout bench), and ``dead_ns`` printed by every channel run.
+   * - R13
+     - Comparator start-up reads 4.88 us at ss_cold against 5 us, because its current overshoots and creeps down.
+     - minor
+     - A start-up device pulls the self-biased loop out of its zero-current state, and the loop settles with no creep.
+     - comp_startup on the extracted core, and the crossings run.
+   * - R14
+     - With the low cap corner at ff_hot the amended dead-time sum reaches -3.0% on the 20 nA row with no margin, so one extra ns of extracted delay fails it.
+     - serious
+     - The sum is redone at ff_hot with the extracted figures. A half-cycle bit of n is the last lever and is taken only if the analog terms cannot close the row.
+     - fused_20n on the extracted core.
+   * - R15
+     - The output-node rule covered only the comparator input and the OTA output devices, while the switch, Cf's bottom plate and the wiring add at least 5 fF.
+     - serious
+     - The rule covers the whole extracted output node, at most 36 fF.
+     - The own row cout_max, measured by the cout bench on the extracted core.
+   * - R16
+     - A folding branch at a quarter of the half-tail puts the supply at 168.5 uA, or leaves gm with nothing to spare once the tail is cut to fit.
+     - serious
+     - Folding branches of 10 uA at typical and 6 uA in every sample come from matching rather than share, and the supply budget is recomputed.
+     - idd_20n, and the fold rows of ota_step.
+   * - R17
+     - At ff_hot one static settling time leaves boost 7.3 ns of a 21 ns reset, and the residue would be 4.1% of Q0.
+     - serious
+     - Boost ends from its own delay, its strength is sized at ff_hot for a residue at or below 0.5%, and t_p is set by settling.
+     - fused_2n and fused_20n at ff_hot, and ``residue_pct`` from the first and second 5 nA intervals printed by every channel run.
+   * - R18
+     - The step-to-period factor of the plan explains only half of the measured spread, so the 50 uV step limit may be too loose.
+     - minor
+     - The step limit is set from a fit of channel_mc against ota_step on the same seeds.
+     - ``make stepfit``, whose results are recorded in ``doc/failures.rst`` under the OTA.
