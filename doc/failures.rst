@@ -48,8 +48,23 @@ Early trip at ff_hot
 False trips in the DC offset sweep
    Under mismatch the DC sweep needed gmin stepping at almost every point and sometimes settled on a wrong operating point, so 5 of 30 samples read about -25 mV. The same samples read +1.4 mV and +4.6 mV on a transient ramp. The offset bench now ramps the input at 1 mV/us, which adds under 0.02 mV of lag.
 
+A resistor-free comparator that was slower
+   A version with diode loads whose gain was set by a current ratio, and three copies of each unit on the threshold side, took 11.7 ns at tt and 17.8 ns at ss_cold with 2 fF of wiring on each net, and its offset sigma rose to 3.13 mV, because the copies added their mismatch and the diode nodes were slowed by the copies' gates. It was not kept.
+
 Reset switch too resistive
    The standard-threshold transmission gate had over 100 kohm at mid-swing at ss_cold. The switch is now an lvt pair with at most 8.4 kohm.
+
+OTA
+---
+
+Code sigma of 20.4% at 20 nA, first attempt
+   In the first cut the 20 nA code spread over 25 samples with a sigma of 20.4% of its mean. Two samples rerun with boost disabled came within 1.7% of each other. Boost switched a second tail and sink pair in, whose mismatch changed the OTA's offset by a different step in every sample, and the step was still 37% unsettled when the switch opened. The OTA was redesigned for the second attempt below.
+
+A sample that never converted
+   One sample held its input 67 mV below vref and never reset, because each folding branch carried only the difference of a 61 uA sink and a 54 uA half-tail, about 7 uA, and mismatch took one branch to zero. The tail and sinks are now made of matched units, so each branch keeps at least 8 uA in every sample.
+
+Code sigma of 7.0% at 20 nA, second attempt
+   The second OTA runs its sinks, its top mirror and its input pair at one inversion level, and boost raises the tail current 3.4 times by a second reference and a second diode unit. Its DC boost step (ota_step) came to 66.9 uV sigma over 30 samples, and channel_mc read 7.0%. A fit of channel_mc against ota_step on the same seeds (``make stepfit``, which first showed that the two benches draw the same OTA mismatch, the static offsets of reset_settle and ota_step agreeing with a correlation of 0.99999) gave r squared 0.03, so the DC step explains almost none of the spread. Reruns showed the cause: after boost the tail gate, the sink gate and the top mirror return at different rates over 20 ns to 100 ns, while the switch opens about 12 ns after boost ends. The input node at the opening then sits +293 uV to -480 uV from where it settles, which is 2 fC to 5 fC of a 30 fC packet. Its sensitivity is -110 uV per mV of sink mismatch and -72 uV per mV of mirror mismatch. The reset_settle bench prints this error and the bias-node excursions, and read 195 uV sigma at tt.
 
 Core layout
 -----------
