@@ -34,7 +34,7 @@ crossings: cosim build/gds/core.gds
 	            > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: exit $$?"; \
 	    done; \
 	done
-	grep -h -e '^row' -e 'error' build/crossings/*.log
+	python3 -m epiresidualcount.crossings build/crossings > build/crossings/table.rst
 
 # the 20 nA code against the boost step, on the same seeds at tt
 stepfit: cosim build/gds/core.gds

@@ -1,0 +1,48 @@
+"""Table of the crossings run, from the logs that make crossings leaves in build/crossings."""
+
+import re
+import sys
+from pathlib import Path
+
+ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (.+?) \((.+?)\) at (\w+)")
+
+
+def read_log(path):
+    """The rows judged in one log, or an error when the bench did not run."""
+    text = path.read_text()
+    rows = [ROW.match(line).groups() for line in text.splitlines() if ROW.match(line)]
+    if not rows:
+        last = text.strip().splitlines()[-1] if text.strip() else "empty log"
+        return [], last
+    return rows, None
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m epiresidualcount.crossings LOG_FOLDER", file=sys.stderr)
+        return 2
+    logs = sorted(Path(argv[1]).glob("*.log"))
+    if not logs:
+        print(f"error: no logs in {argv[1]}", file=sys.stderr)
+        return 1
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Corner", "     - Row",
+             "     - Figure", "     - Limit", "     - Status"]
+    failed = 0
+    for log in logs:
+        bench, corner = log.stem.split(".", 1)
+        rows, error = read_log(log)
+        if error:
+            failed += 1
+            lines += [f"   * - {bench}", f"     - {corner}", "     - none", f"     - {error}", "     -", "     - did not run"]
+        for name, status, figure, limit, _ in rows:
+            failed += status != "met"
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {name}", f"     - {figure}", f"     - {limit}",
+                      f"     - {status}"]
+    print("\n".join(lines))
+    print(f"\n{len(logs)} runs, {failed} misses or failed runs", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
