@@ -11,8 +11,10 @@ TOP = "core"
 # placement rules
 # a section starts new rows. its fixed members come first in the order given, and the
 # rest follow by the nets they share. members are kind:pattern on flat device names.
-MATCHED = [("xcmp/xn1", "xcmp/xn2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xf1", "xcmp/xf2"),
-           ("xcmp/xa", "xcmp/xb"), ("xcmp/xml", "xcmp/xmr")]
+MATCHED = [("xcmp/xf1", "xcmp/xf2"), ("xcmp/xs1", "xcmp/xs2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xn1", "xcmp/xn2"),
+           ("xcmp/xd1", "xcmp/xd2"), ("xcmp/xa2", "xcmp/xb2"), ("xcmp/xl2a", "xcmp/xl2b"), ("xcmp/xa3", "xcmp/xb3"),
+           ("xcmp/xl3a", "xcmp/xl3b"), ("xcmp/xa4", "xcmp/xb4"), ("xcmp/xm", "xcmp/xo"), ("xcmp/xcs", "xcmp/xcr"),
+           ("xcmp/xcd", "xcmp/xcl"), ("xcmp/xk4a", "xcmp/xk4b")]
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
             (["*:xcmp/xf[12]", "*:xcmp/xn[12]"], "*:xcmp/*"),
             ([], "*:*")]
