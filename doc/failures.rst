@@ -54,6 +54,47 @@ A resistor-free comparator that was slower
 Reset switch too resistive
    The standard-threshold transmission gate had over 100 kohm at mid-swing at ss_cold. The switch is now an lvt pair with at most 8.4 kohm.
 
+Comparator, third cut
+---------------------
+
+The second cut used polysilicon load resistors, which the layout script does not draw and whose model loses its temperature coefficient in ngspice. The third cut has MOSFETs only.
+
+Idle diode loads drifted
+   With diode loads on stages 2 to 4, the diode of the side that carried no current drifted toward one threshold below vdda and took several ns to come back, and the delay grew to 25 ns to 106 ns. Stages 2 and 3 now have lvt triode loads, and small sinks keep both stage-4 diodes on.
+
+A gain-setting device between o and b conducted one way only
+   A MOSFET from ``o`` to ``b`` with its gate from a replica let ``o`` swing to 1.1 V ahead of the crossing, which gave 36 ns. It was dropped for diode loads to a node sunk by the reference.
+
+Cross-coupled loads saturated
+   Positive-feedback loads on stages 2 to 4 drove the stages deep into saturation before the crossing, and recovery added 4 ns. They were dropped.
+
+Tails on b starved at ss_cold
+   With the tails of stages 2 to 4 on the self-biased node ``b``, only 0.06 V to 0.09 V was left across each tail at ss_cold, the currents fell 2.5 times and the delay was 35 ns to 45 ns. The tails are now biased from a reference taken from the threshold input.
+
+A clamp below the stage's source
+   A replica inverter that clamped ``o4`` at 0.78 V held it below the stage-4 source node at 1.05 V and pushed the pair into triode. lvt diode loads at about 1.3 V replaced it.
+
+Mirror-loaded fourth stage at the rail
+   With a mirror load ``o4`` sat at vdda before the crossing and took 6 ns to 8 ns to come back. Diode loads with keepers replaced the mirror.
+
+A triode clamp with a large gate
+   An lvt device of 0.42/8 between ``o4`` and ``m`` added about 20 fF of gate and 5 ns of lag, and was dropped.
+
+Standard PMOS inputs starved
+   A standard-threshold PMOS pair, chosen for its lower mismatch, let the first stage's current collapse at ss_cold, where the delay was 125 ns. The pair stays lvt.
+
+No operating point with a long reference device
+   With the reference device at l = 20, or two of them in series, the operating point failed at ss_cold with a singular matrix at its drain. It is l = 16, with a wider mirror diode to keep the tail currents.
+
+Current-source loads below the tail current
+   Loads biased close to saturation lost current to channel-length modulation at ss_cold and the stage outputs collapsed. They were dropped.
+
+Extracted delay twice the schematic
+   The third cut takes 8.3 ns at tt on the schematic and 15.8 ns on the extracted core (18.0 ns at ss_cold), because the layout puts 5 fF to 10 fF of wiring on every comparator signal net and 25 fF on ``b``. Extra current buys about 1.2 ns for each 1 uA to 2 uA in the output path.
+
+Offset of 4.07 mV
+   The third cut's offset sigma is 4.07 mV at tt over 30 samples. A per-device estimate agrees with the samples within 5%: the lvt PMOS pair gives 2.9 mV, the NMOS pair 2.15 mV, and the stage-1 diodes, the stage-2 pair, the stage-4 diodes and the followers about 1 mV each. A larger PMOS pair and diodes gave 3.54 mV but added 4 ns to 7 ns, because the followers then drive a larger gate.
+
 OTA
 ---
 
