@@ -30,7 +30,7 @@ xnc y c vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast recovery
 xn y a tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xs tail vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbs mirror
-xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ sets half of t_p
+xc y vssa sky130_fd_pr__cap_mim_m3_1 w=1.68 l=1.68 $ sets half of t_p, with the drawn wiring
 .ends shaper_starved
 
 * the same stage with a smaller capacitor for the boost time
@@ -38,7 +38,7 @@ xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ sets half of t_p
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast recovery
 xn y a tail vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
 xs tail vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of the vbs mirror
-xc y vssa sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05 $ sets the boost time
+xc y vssa sky130_fd_pr__cap_mim_m3_1 w=1.13 l=1.13 $ sets the boost time, with the drawn wiring
 .ends shaper_starved_boost
 
 .subckt shaper vdda vssa cmp frc vbs rst rst_b boost boost_b pulse
