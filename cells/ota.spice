@@ -27,48 +27,101 @@ xtail_19 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xtail_20 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail_21 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail_22 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_23 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_24 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xcopy_1 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
 xcopy_2 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
+xcopy_3 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
+xcopy_4 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
 xtref_1 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 xtref_2 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 xtref_3 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 xtref_4 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 
-* boost
-* a second diode unit is switched in with the extra reference, so the tail gate
-* settles within the first nanoseconds of boost at 3.4 times the static current
-xtswitch gtail boost tboost vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
-xtboost_1 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_2 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_3 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_4 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_5 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_6 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_7 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_8 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_9 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_10 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_11 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_12 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_13 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_14 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_15 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_16 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_17 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_18 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_19 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_20 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_21 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_22 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtboost_23 tboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit
-xtdswitch tdiode boost gtail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
-xtaildb tdiode gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+* boost gate
+* the switched units get a gate line of their own, so the charge they move at
+* each switch edge never reaches gtail or the sink copies
+xbref_1 gboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
+xboostd_1 bstack1 gboost vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
+xboostd_2 bstack2 gboost bstack1 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
+xboostd_3 bstack3 gboost bstack2 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
+xboostd_4 gboost gboost bstack3 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
+xcapb vdda gboost vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF against the kicks of the switched sources
+
+* boosted tail
+* the extra units are switched in their sources, so no bias gate moves with boost
+xtailx_1 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_2 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_3 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_4 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_5 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_6 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_7 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_8 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_9 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_10 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_11 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_12 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_13 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_14 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_15 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_16 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_17 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_18 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_19 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_20 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_21 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_22 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_23 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_24 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_25 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_26 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_27 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_28 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_29 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_30 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_31 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_32 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_33 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_34 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_35 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_36 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_37 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_38 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_39 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_40 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_41 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_42 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_43 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx_44 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtswitch tailx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a third of a micron for each unit it switches
+
+* boosted sinks
+* the sinks keep their own devices at boost, so their share of the input offset
+* scales with the pair transconductance. Switched units on separate sinks would
+* add their own mismatch and leave a step of about 1 mV. Only the copy into the
+* sink diode is switched, in the ratio of extra tail units to tail units, so
+* every branch current scales by the same factor.
+xcopyx_1 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_2 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_3 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_4 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_5 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_6 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_7 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx_8 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcswitch copyx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=2.91 l=0.15 ad=0.8439 as=0.8439 pd=6.4 ps=6.4 $ scaled with xtswitch, so both groups fade together
+
+* switch ramp
+* the switches open over several nanoseconds, so gsink can follow the copy
+* current and the pair never falls back ahead of the sinks. A hard edge steps
+* the folding branches, and their mismatch puts charge on the input.
+xrampp rampr boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xrampr rampr ramp vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
+xrampn ramp boost vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-on at boost start
+xrampc vssa ramp vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the fade with xrampr, tuned for the input settling at the opening
 
 * input pair
-xinp drain1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.89 mS at 48 uA
-xinn drain2 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.89 mS at 48 uA
+xinp drain1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.83 mS at 44 uA
+xinn drain2 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.83 mS at 44 uA
 
 * the pair output conductance would take a fifth of the signal current, so the
 * drains are cascoded. Gates on vssa are enough, because body effect keeps them saturated.
@@ -79,8 +132,10 @@ xpc2 fold2 vssa drain2 vdda sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 nf=20 ad=43.
 * the sinks run at the inversion level of the pair, so their share of the input
 * offset stays put when boost raises every current by the same factor
 xsinkc gsink vbnc sinkd vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.7 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ current density of xcn1, holds the diode at the folding node voltage
-xsinkd_1 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA
-xsinkd_2 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA
+xsinkd_1 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
+xsinkd_2 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
+xsinkd_3 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
+xsinkd_4 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
 xsink1_1 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink1_2 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink1_3 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
@@ -95,7 +150,6 @@ xsink1_11 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 xsink1_12 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink1_13 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink1_14 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_15 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink2_1 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink2_2 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink2_3 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
@@ -110,7 +164,6 @@ xsink2_11 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 xsink2_12 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink2_13 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 xsink2_14 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_15 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
 
 * folding branches
 xcn1 mirror vbnc fold1 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xcn2
@@ -118,7 +171,7 @@ xcn2 out vbnc fold2 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.7 nf=2 ad=1.16 as=2.32 
 xcp1 mirror vbpc top1 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matches xcp2
 xcp2 out vbpc top2 vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ narrow for a small drain on out
 * the mirror is short and at the inversion level of the pair, which keeps the
-* charge of its gate small when boost triples the branch current
+* charge of its gate small when boost raises the branch current
 xtop1 top1 mirror vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 12 uA, same inversion level as the pair
 xtop2 top2 mirror vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=0.35 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ 12 uA, same inversion level as the pair
 
@@ -130,5 +183,12 @@ cw_mirror mirror vssa 3f
 cw_out out vssa 5f
 cw_gtail gtail vssa 3f
 cw_gsink gsink vssa 3f
-cw_tdiode tdiode vssa 1f
+cw_tailx tailx vssa 3f
+cw_ramp ramp vssa 2f
+cw_gboost gboost vssa 3f
+cw_copyx copyx vssa 1f
+cw_rampr rampr vssa 1f
+cw_bstack1 bstack1 vssa 0.5f
+cw_bstack2 bstack2 vssa 0.5f
+cw_bstack3 bstack3 vssa 0.5f
 .ends ota
