@@ -107,6 +107,30 @@ A sample that never converted
 Code sigma of 7.0% at 20 nA, second attempt
    The second OTA runs its sinks, its top mirror and its input pair at one inversion level, and boost raises the tail current 3.4 times by a second reference and a second diode unit. Its DC boost step (ota_step) came to 66.9 uV sigma over 30 samples, and channel_mc read 7.0%. A fit of channel_mc against ota_step on the same seeds (``make stepfit``, which first showed that the two benches draw the same OTA mismatch, the static offsets of reset_settle and ota_step agreeing with a correlation of 0.99999) gave r squared 0.03, so the DC step explains almost none of the spread. Reruns showed the cause: after boost the tail gate, the sink gate and the top mirror return at different rates over 20 ns to 100 ns, while the switch opens about 12 ns after boost ends. The input node at the opening then sits +293 uV to -480 uV from where it settles, which is 2 fC to 5 fC of a 30 fC packet. Its sensitivity is -110 uV per mV of sink mismatch and -72 uV per mV of mirror mismatch. The reset_settle bench prints this error and the bias-node excursions, and read 195 uV sigma at tt.
 
+Code sigma at 20 nA, third attempt
+   The third OTA keeps every bias gate still. 44 extra tail units sit on their own gate line (``gboost``, with its own 1 uA reference and a 0.8 pF capacitor) behind source switches, and only the copy into the sink diode is switched, in the same ratio, so every branch current scales by one factor (about 2.4 times gm). Both switches share a gate node that falls at once when boost starts and rises through about 20 kohm and an NMOS capacitor, so the extra current fades over several ns. code_sigma_20n then read 1.05% at tt on the schematic (met), and the input error at the opening (reset_settle) 30.3 uV sigma against its own 21 uV row. The failures met on the way follow.
+
+Extra sink units on the static sink line
+   Switched sink units on ``gsink`` gave a boost step of 1081 uV sigma, because the sinks' gm per side (1.24 mS) exceeds the pair's, so their mismatch dominates the offset and the extra units add a mismatch draw of their own. The sinks now keep their own devices at boost.
+
+Extra tail units on the tail gate line
+   Drain-switched units on ``gtail`` kicked it by +14 mV with their gate charge, which was still there at the opening, and reset_settle read 316 uV. The extra units now have their own gate line.
+
+Hard switch edge at boost end
+   The tail current stopped in under 1 ns while ``gsink`` decayed over 3 ns to 4 ns, the folding currents surged up to seven times, and the top mirror's mismatch turned that into up to 600 uV at the input (reset_settle 110 uV). The switch gate is now ramped, the switches sit in the sources, and both groups fade in one ratio. With the ramp on drain-side switches the turn-off was still too sharp (52 uV to 170 uV).
+
+Supply over its row with a faster sink line
+   Four sink diode units instead of two raised the channel's supply to 164.5 uA. The tail went from 24 to 22 units and the sinks from 15 to 14 a side, and the boost reference was cut to 1 uA, which leaves a static gm of 0.83 mS.
+
+Short sinks starved a sample
+   Sinks at w = 4 and l = 0.25 let fold_min_mc fall to 5.3 uA and the step rise to 83 uV, and were not kept. A 1 um tail reference diode at 2 uA cut static gm to 0.68 mS through the narrow-width shift and was not kept either, and a second RC to delay the tail ramp gave erratic results (70 uV to 293 uV).
+
+Mean input error at the opening with a short ramp
+   With a short ramp the input sat 150 uV to 250 uV above its static value at the opening in every sample, the residue was 6% to 10% and the 20 nA error -4% to -5%. The slower ramp (an NMOS capacitor of 8 by 10) brings the mean to +43 uV. The residue is still 1.67% at tt and -1.98% at ff_hot on the schematic against 0.5%.
+
+What the third attempt leaves
+   At the opening ``gsink`` is still 8 mV high and ``mirror`` 22 mV low, so the boosted state has not faded, and each sample's error follows the mirror (correlation 0.53) and the cascode gate line (0.51). The spread of the time from boost end to the opening (1.24 ns sigma) adds to it. The boost step reads 44.3 uV at tt and 49.8 uV at ff_hot, but 81.4 uV at ss_cold, which has not been analysed. reset_settle_sigma and boost_step_sigma stay open with these figures.
+
 Core layout
 -----------
 
