@@ -21,17 +21,17 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At ff_hot the low cap corner gives Q0 = 25.6 fC, gm falls and T_x grows, so a 30 ns reset puts the 20 nA error near -3.3%.
      - serious
      - The budget is kept per corner. t_p is about 25 ns from MIM delay capacitors, so that it tracks Cf, t_d is held near 5 ns and the comparator input load near 25 fF.
-     - fused_20n and fused_2n at every corner. The model's printed breakdown of T_d is not covered yet.
+     - fused_20n and fused_2n at every corner with the core extracted, and ``dead_ns`` printed by every channel run. The model's printed breakdown of T_d is not covered yet.
    * - R3
      - With the comparator's PMOS inputs in series with its NMOS inputs, a 1.2 V trip point at 1.71 V leaves the PMOS below threshold at ss_cold, and the branch starves.
      - serious
      - The PMOS inputs are lvt devices with at least 100 mV of Vsg above threshold at ss_cold.
-     - The delay bench prints the core current at the crossing at every corner. The slow and cold crossing run is not covered yet.
+     - The delay bench prints the core current at the crossing at every corner, and the crossings run (``doc/crossings.rst``) has ss at -20 C with both supplies.
    * - R4
      - The offset budget applied the per-device mismatch coefficient once for a pair, and the sizes it implied load the integrator output with about 93 fF, which breaks the 20 nA row.
      - serious
      - Offset and output load are sized together, with both comparator pairs conducting.
-     - comp_offset_sigma on the schematic. The extracted layout and the model's printed C_o and T_x are not covered yet.
+     - comp_offset_sigma and cout_max on the extracted core. The model's printed C_o and T_x are not covered yet.
    * - R5
      - frc rising at the end of a conversion makes one pulse. A start on the next cycle raises INT before that edge has passed the synchroniser, and N gains one.
      - serious
@@ -56,7 +56,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The OTA's PMOS input pair at 0.6 V leaves its tail about 0.15 V of VSD at ss_cold.
      - minor
      - The tail keeps at least 0.1 V at ss_cold, with lvt input devices.
-     - The loop bench prints ``vsd_tail_mv`` at every corner. The slow and cold crossing run is not covered yet.
+     - The loop bench prints ``vsd_tail_mv`` at every corner and in the crossings run.
    * - S1
      - One conversion per current sees a single pair of clock roundings. A 20 nA error of -2.7% can pass although another chip at the same corner, with its pulses 25 ns later, exceeds 3%.
      - serious
