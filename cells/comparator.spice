@@ -12,17 +12,17 @@ xs2 pb b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.
 xsu vdda pa b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ start-up, minimum
 
 * complementary self-biased stage
-xpt ps b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ self-biased tail, sets 2.3 uA at ss_cold
+xpt ps b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased tail, about 2.6 uA at ss_cold for a fast o
 xp1 b pa ps vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short enough to keep pb fast
 xp2 o pb ps vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xp1
-xn1 b inn ns vssa sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 um2, held down by the load on out
-xn2 o inp ns vssa sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xn1
+xn1 b inn ns vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um2, held down by the load on out
+xn2 o inp ns vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xn1
 xnt ns b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ self-biased tail, narrow to lift b for the next stage
 
 * The outputs are held low-impedance by diodes to a node sunk by the
 * reference, so o never leaves b by more than a few tens of mV.
-xd1 b b c vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small on o, gain of about 5
-xd2 o o c vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xd1
+xd1 b b c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ w/l of 0.43 for a gain of about 5, area doubled for matching
+xd2 o o c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to xd1
 xct c bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.8 uA for both diodes
 
 * bias from the threshold input
@@ -58,8 +58,8 @@ xk4a m bn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 xk4b o4 bn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xk4a
 
 * output stage, trips at o4 = m
-xcs o5 o4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xo
-xcr d5 m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xm
+xcs o5 o4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 times xo, to charge o5 faster
+xcr d5 m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xcs
 xcd d5 d5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror diode
 xcl o5 d5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xcd
 

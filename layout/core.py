@@ -11,17 +11,30 @@ TOP = "core"
 # placement rules
 # a section starts new rows. its fixed members come first in the order given, and the
 # rest follow by the nets they share. members are kind:pattern on flat device names.
+# a section without a pool is a hand-placed row, drawn flush left in its own order.
 MATCHED = [("xcmp/xf1", "xcmp/xf2"), ("xcmp/xs1", "xcmp/xs2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xn1", "xcmp/xn2"),
            ("xcmp/xd1", "xcmp/xd2"), ("xcmp/xa2", "xcmp/xb2"), ("xcmp/xl2a", "xcmp/xl2b"), ("xcmp/xa3", "xcmp/xb3"),
            ("xcmp/xl3a", "xcmp/xl3b"), ("xcmp/xa4", "xcmp/xb4"), ("xcmp/xm", "xcmp/xo"), ("xcmp/xcs", "xcmp/xcr"),
            ("xcmp/xcd", "xcmp/xcl"), ("xcmp/xk4a", "xcmp/xk4b")]
+# pairs after the first gain stage go without end dummies, because their mismatch is
+# divided by that gain and the dummies doubled the length of the fast nets
+UNGUARDED = ["xcmp/xa2", "xcmp/xl2a", "xcmp/xa3", "xcmp/xl3a", "xcmp/xa4", "xcmp/xm", "xcmp/xcs", "xcmp/xcd", "xcmp/xk4a"]
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
-            (["*:xcmp/xf[12]", "*:xcmp/xn[12]"], "*:xcmp/*"),
+            (["*:xcmp/xd1", "*:xcmp/xn1", "*:xcmp/xf1", "*:xcmp/xnt", "*:xcmp/xct"], None),
+            (["*:xcmp/xp1", "*:xcmp/xpt", "*:xcmp/xs1", "*:xcmp/xsu"], None),
+            (["*:xcmp/xa2", "*:xcmp/xt2", "*:xcmp/xa3", "*:xcmp/xt3", "*:xcmp/xrd", "*:xcmp/xrn"], None),
+            (["*:xcmp/xl2a", "*:xcmp/xl3a", "*:xcmp/xrp", "*:xcmp/xrq"], None),
+            (["*:xcmp/xt4", "*:xcmp/xa4", "*:xcmp/xk4a", "*:xcmp/xm", "*:xcmp/xcs", "*:xcmp/xpi", "*:xcmp/xni",
+              "*:xcmp/xcd", "*:xcmp/xno", "*:xcmp/xpo"], None),
             ([], "*:*")]
 QUIET = ["out"]
+# fast comparator nets take the tracks nearest their row, since their delay grows by up
+# to 0.6 ns for each fF of wiring
+FAST = ["xcmp/o", "xcmp/x2", "xcmp/y2", "xcmp/x3", "xcmp/y3", "xcmp/o4", "xcmp/m", "xcmp/o5"]
 LABELLED = ["cmp", "rst"]
 SUPPLIES = ["vdda", "vssa"]
 ROW_LIMIT = 48000
+DUMMY_LENGTH = 1000
 FINGER_LIMIT = 2000
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -48,8 +61,8 @@ def snap(value):
 # netlist
 
 class Device:
-    def __init__(self, name, model, pins, width, length):
-        self.name, self.model, self.pins, self.w, self.l = name, model, pins, width, length
+    def __init__(self, name, model, pins, width, length, fingers=1):
+        self.name, self.model, self.pins, self.w, self.l, self.fingers = name, model, pins, width, length, fingers
         self.kind = "cap" if "cap_mim" in model else "p" if "pfet" in model else "n"
 
 
@@ -92,7 +105,7 @@ def flatten(subcircuits, name, prefix="", nets=None, devices=None):
             flatten(subcircuits, model, prefix + words[0] + "/", dict(zip(subcircuits[model][0], pins)), devices)
         else:
             size = {key: round(float(values[key].rstrip("u")) * 1000) for key in ("w", "l")}
-            devices.append(Device(prefix + words[0], model, pins, size["w"], size["l"]))
+            devices.append(Device(prefix + words[0], model, pins, size["w"], size["l"], int(values.get("nf", 1))))
     return devices
 
 
@@ -250,15 +263,18 @@ class Mim:
 
 def single(device):
     drain, gate, source, body = device.pins
-    count = max(1, math.ceil(device.w / FINGER_LIMIT))
+    count = max(device.fingers, math.ceil(device.w / FINGER_LIMIT))
     while count > 1 and device.w / count < 420:
         count -= 1
     strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
     return [Mos(device.model, snap(device.w / count), device.l, [gate] * count, strips, body)]
 
 
-def matched(one, two):
-    """The pair's fingers in common-centroid order between two dummies, sharing the terminal that the pair shares."""
+def matched(one, two, dummies=True):
+    """The pair's fingers in common-centroid order, sharing the terminal that the pair shares, between two dummies if asked.
+
+    A dummy is at most DUMMY_LENGTH long, so a long-channel pair does not stretch its row.
+    """
     shared = next(net for net in (one.pins[0], one.pins[2]) if net in (two.pins[0], two.pins[2]))
     own = {id(device): next(net for net in (device.pins[0], device.pins[2]) if net != shared) for device in (one, two)}
     count = next((n for n in range(2, one.w // 1000 + 1, 2) if one.w / n <= 3000 and one.w % (5 * n) == 0), 1)
@@ -278,7 +294,10 @@ def matched(one, two):
             sys.exit(f"no common-centroid order for {one.name} and {two.name}")
     body, width = one.pins[3], one.w // count
     group = Mos(one.model, width, one.l, [device.pins[1] for device in devices], strips, body)
-    return [Mos(one.model, width, one.l, [body], [body, body], body), group, Mos(one.model, width, one.l, [body], [body, body], body)]
+    if not dummies:
+        return [group]
+    dummy = min(one.l, DUMMY_LENGTH)
+    return [Mos(one.model, width, dummy, [body], [body, body], body), group, Mos(one.model, width, dummy, [body], [body, body], body)]
 
 
 def arrange(units, fixed, weights):
@@ -358,7 +377,7 @@ def place(devices):
                     blocks = [Mim(device)]
                 elif name in pairs:
                     left.discard(pairs[name][1])
-                    blocks = matched(*(by_name[n] for n in pairs[name]))
+                    blocks = matched(*(by_name[n] for n in pairs[name]), name not in UNGUARDED)
                 else:
                     blocks = single(device)
                 units.append((blocks, {net for block in blocks for net in block.nets} - set(SUPPLIES)))
@@ -397,15 +416,17 @@ def place(devices):
                 end = min((end for end, length in ends if length >= 0.7 * ROW_LIMIT), key=crossing, default=ends[-1][0])
             else:
                 end = len(units)
-            rows.append([block for blocks, _ in units[start:end] for block in blocks])
+            rows.append(([block for blocks, _ in units[start:end] for block in blocks], pool is None))
             start = end
     if left:
         sys.exit(f"no section takes {sorted(left)}")
 
     # the order snakes from row to row, and a row of capacitors lies on the side where the last one ended
     snaked, forward = [], True
-    for row in rows:
-        if row[0].kind == "cap":
+    for row, kept in rows:
+        if kept:
+            snaked.append((row, False))
+        elif row[0].kind == "cap":
             snaked.append((row, not forward))
         else:
             snaked.append((row if forward else row[::-1], not forward))
@@ -430,10 +451,10 @@ def positions(row):
 def assign_tracks(spans):
     """First-fit packing of net spans into tracks, shortest first so that local nets lie next to their row.
 
-    Quiet nets go first, on the lowest track with the one above kept clear.
+    Quiet nets go first, on the lowest track with the one above kept clear, and fast nets next.
     """
     used, tracks = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in QUIET, item[1][1] - item[1][0], item[1])):
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in QUIET, item[0] not in FAST, item[1][1] - item[1][0], item[1])):
         track = 0
         while track < len(used) and any(low < end + 200 and start < high + 200 for start, end in used[track]):
             track += 1
