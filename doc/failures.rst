@@ -95,6 +95,29 @@ Extracted delay twice the schematic
 Offset of 4.07 mV
    The third cut's offset sigma is 4.07 mV at tt over 30 samples. A per-device estimate agrees with the samples within 5%: the lvt PMOS pair gives 2.9 mV, the NMOS pair 2.15 mV, and the stage-1 diodes, the stage-2 pair, the stage-4 diodes and the followers about 1 mV each. A larger PMOS pair and diodes gave 3.54 mV but added 4 ns to 7 ns, because the followers then drive a larger gate.
 
+Comparator, fourth cut
+----------------------
+
+The fourth cut keeps the third cut's stages with a wider first-stage tail (w = 3), an NMOS pair of 3/1 in place of 2/1.5 at the same gate area, stage-1 diodes of twice the area and output copies at 1.5 times the stage-4 current, and draws the comparator in hand-placed rows. Its figures on the extracted core are in the README.
+
+Extracted delay of 18 ns at ss_cold
+   Extracted netlists rebuilt with one net's wiring removed at a time showed that the output-stage node ``o5`` costs about 0.6 ns for each fF of wiring and ``o``, ``o4`` and the stage-2 and stage-3 outputs 0.1 ns to 0.3 ns per fF, and that all the comparator's wiring together cost about 8 ns. The comparator is now drawn one stage to a row, flush left, with the stage-4 devices, the output stage and the inverters in one row, no end dummies on pairs after the first stage, and the fast nets on the tracks nearest their row. core_delay at ss_cold fell from 17.95 ns to 14.42 ns. Narrower rows from the automatic placement made it worse (19 ns to 21 ns), because more nets needed vertical spines.
+
+Reset switch drawn as one finger
+   The layout script ignored ``nf``, so the two-finger switch was drawn as one device and its junction on ``out`` tripled. The script now draws the fingers.
+
+Offset above the schematic's on the extracted core
+   The third cut read 4.07 mV on the schematic and 5.79 mV on the extracted core. The kit's mismatch model penalises narrow NMOS devices (1.21 times at w = 1 against 1.13 times at w = 1.5), and the layout split the pair into 1 um fingers. The pair is now 3/1, drawn in 1.5 um fingers.
+
+Offset of 3.56 mV on the extracted core
+   A per-device estimate (trip shift per mV of threshold, times the kit's mismatch sigma) agrees with the schematic samples within 1%. The NMOS pair alone gives about 2.5 mV and the lvt PMOS pair about 1.5 mV, a split near the best, so the first stage alone is near 3 mV. The NMOS pair's area is capped by the output node: 6 um2 took cout to 62 fF. A standard PMOS pair has only 70 mV of overdrive at ss_cold, an lvt PMOS pair at l = 6 lowers the stage-1 gain and raises the other shares, wider followers add 4.7 fF on ``out``, halving the diode current slows stage 1 to 15.6 ns, and a larger stage-2 pair costs 0.7 ns for each 0.25 mV. The row stays open at 3.56 mV (3.72 mV over 90 samples).
+
+Output node at 42.6 fF
+   With the extracted wiring on ``out`` removed the node is 34.3 fF. The wiring adds 8.3 fF, 3.7 fF of it to ground from the tracks and the MIM bottom plate, and 2.2 fF from only 0.37 fF of coupling between ``out`` and ``o`` in the NMOS pair's row, multiplied by the first stage's gain. Reversing the pair's order made it worse (43.5 fF). The row stays open.
+
+Comparator current of 18.4 uA
+   The wider first-stage tail adds about 1.5 uA at tt and the larger output copies about 1.1 uA, both for delay margin, and the channel's supply at 20 nA rose above its 160 uA row. A narrower bias mirror raised the current to 22.9 uA instead.
+
 OTA
 ---
 
