@@ -17,6 +17,7 @@ rfrc frc_source frc_a 100
 
 .save v(vdda_a) v(in_a) v(xch_a.out) v(xch_a.xcore.rst) v(xch_a.boost)
 + v(xch_a.xota.gtail) v(xch_a.xota.gsink) v(xch_a.xota.mirror) v(xch_a.vbn) v(xch_a.vbnc) v(xch_a.vbpc)
++ v(xch_a.xota.ramp) @m.xch_a.xota.xtswitch.msky130_fd_pr__pfet_01v8[id]
 .tran 1n 4.6u 0 2n
 
 .control
@@ -44,6 +45,17 @@ let err1_uv = (vin_open1 - vin_late1)*1e6
 let err_uv = (vin_open2 - vin_late2)*1e6
 let packet_err_pct = err_uv*11.2e-12/30e-15*1e-4
 
+* fade left at the opening
+* boost current still flowing when the switch opens moves charge onto Cf as
+* it dies away, and an input not yet back at vref does the same
+let t_pre2 = t_open2 - 2n
+meas tran vin_pre2 find v(in_a) at=$&t_pre2
+meas tran ramp_open find v(xch_a.xota.ramp) at=$&t_open2
+meas tran boost_open find @m.xch_a.xota.xtswitch.msky130_fd_pr__pfet_01v8[id] at=$&t_open2
+let vin_pre_uv = (vin_pre2 - vin_late2)*1e6
+let ramp_open_v = ramp_open
+let boost_open_ua = abs(boost_open)*1e6
+
 * bias nodes at the opening against the same later time
 meas tran gtail_open find v(xch_a.xota.gtail) at=$&t_open2
 meas tran gtail_late find v(xch_a.xota.gtail) at=$&t_late2
@@ -64,7 +76,7 @@ let vbn_mv = (vbn_open - vbn_late)*1e3
 let vbnc_mv = (vbnc_open - vbnc_late)*1e3
 let vbpc_mv = (vbpc_open - vbpc_late)*1e3
 
-print err_uv err1_uv packet_err_pct static_ns gtail_mv gsink_mv mirror_mv vbn_mv vbnc_mv vbpc_mv
+print err_uv err1_uv packet_err_pct static_ns vin_pre_uv ramp_open_v boost_open_ua gtail_mv gsink_mv mirror_mv vbn_mv vbnc_mv vbpc_mv
 quit
 .endc
 .end

@@ -40,10 +40,9 @@ xtref_4 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2
 * the switched units get a gate line of their own, so the charge they move at
 * each switch edge never reaches gtail or the sink copies
 xbref_1 gboost vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
-xboostd_1 bstack1 gboost vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
-xboostd_2 bstack2 gboost bstack1 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
-xboostd_3 bstack3 gboost bstack2 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
-xboostd_4 gboost gboost bstack3 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, four in series give the extra units about 4.7 uA from 1 uA
+xboostd_1 bstack1 gboost vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, three in series give the extra units about 2 uA each behind their switch
+xboostd_2 bstack2 gboost bstack1 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, three in series give the extra units about 2 uA each behind their switch
+xboostd_3 gboost gboost bstack2 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, three in series give the extra units about 2 uA each behind their switch
 xcapb vdda gboost vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF against the kicks of the switched sources
 
 * boosted tail
@@ -92,7 +91,7 @@ xtailx_41 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xtailx_42 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtailx_43 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtailx_44 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtswitch tailx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a third of a micron for each unit it switches
+xtswitch tailx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=0.3 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 0.29 um for each unit it switches, long for matching, since its drop sets part of the boost current
 
 * boosted sinks
 * the sinks keep their own devices at boost, so their share of the input offset
@@ -108,16 +107,20 @@ xcopyx_5 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xcopyx_6 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xcopyx_7 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xcopyx_8 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcswitch copyx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=2.91 l=0.15 ad=0.8439 as=0.8439 pd=6.4 ps=6.4 $ scaled with xtswitch, so both groups fade together
+xcswitch copyx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=2.33 l=0.3 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 $ scaled with xtswitch, so both groups fade together
 
 * switch ramp
 * the switches open over several nanoseconds, so gsink can follow the copy
 * current and the pair never falls back ahead of the sinks. A hard edge steps
 * the folding branches, and their mismatch puts charge on the input.
+* Boost current still fading after the reset switch opens moves charge onto
+* Cf, and more so at ff_hot, where the switches stay on longer into the ramp.
+* The ramp capacitor is a pmos to vdda for that reason. It is inverted only
+* while the switches conduct, so the ramp speeds up as they turn off.
 xrampp rampr boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xrampr rampr ramp vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
 xrampn ramp boost vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-on at boost start
-xrampc vssa ramp vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sets the fade with xrampr, tuned for the input settling at the opening
+xrampc vdda ramp vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sets the fade with xrampr, and drops out once the switches are off
 
 * input pair
 xinp drain1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.83 mS at 44 uA
@@ -190,5 +193,4 @@ cw_copyx copyx vssa 1f
 cw_rampr rampr vssa 1f
 cw_bstack1 bstack1 vssa 0.5f
 cw_bstack2 bstack2 vssa 0.5f
-cw_bstack3 bstack3 vssa 0.5f
 .ends ota
