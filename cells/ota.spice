@@ -4,7 +4,7 @@
 * shifts scale with the total width of each instance
 
 * tail mirror
-xtaild gtail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, 4 uA, strongly inverted for matching
+xtaild gtail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrower than a unit, so 3 uA sets about 4 uA in each unit
 xtail_1 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail_2 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail_3 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
@@ -34,7 +34,6 @@ xcopy_4 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xtref_1 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 xtref_2 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 xtref_3 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
-xtref_4 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
 
 * boost gate
 * the switched units get a gate line of their own, so the charge they move at
