@@ -154,6 +154,15 @@ Mean input error at the opening with a short ramp
 What the third attempt leaves
    At the opening ``gsink`` is still 8 mV high and ``mirror`` 22 mV low, so the boosted state has not faded, and each sample's error follows the mirror (correlation 0.53) and the cascode gate line (0.51). The spread of the time from boost end to the opening (1.24 ns sigma) adds to it. The boost step reads 44.3 uV at tt and 49.8 uV at ff_hot, but 81.4 uV at ss_cold, which has not been analysed. reset_settle_sigma and boost_step_sigma stay open with these figures.
 
+Residue of +4.9% at ss_cold and -3.7% at ff_hot
+   With the third OTA and the extracted core the reset left +1.2% of the packet at tt, +4.9% at ss_cold and -3.7% at ff_hot, and fused_2n read +3.25% at ss_cold. The residue is the sum of two charges of opposite sign. At ss_cold the input had not returned to vref at the opening (166 uV above its final value 2 ns before it, against 11 uV after a forced reset), because the fade itself lifts the input just ahead of the opening. At ff_hot the fade was still running after the opening (the switch gate at 1.29 V of 1.89 V), and the bias recovery pushed about -2 fC onto Cf. A stronger boost widened the spread between the corners. The boost diode stack is now three units (about 2 uA in each extra unit, boosted gm 1.51 mS), the source switches are long and narrow (12.8/0.3 and 2.33/0.3) so the units fade along the ramp, and the ramp capacitor is a PMOS to vdda, which holds charge only while the switches conduct. The residue is then +1.0% at ss_cold and -0.3% at ff_hot. A fast fade (a ramp capacitor 2 um to 4 um wide) gave +7% to +8% at every corner, because the disturbance then landed when only static gm was left, and fewer sink-copy units starved the folding branches at boost.
+
+Mismatch at the opening grew with the steeper fade
+   With the fade steep at the opening, reset_settle rose from 42.5 uV to 52.1 uV and code_sigma_20n from 1.05% to 1.31%. Across the samples the error follows the boost current left at the opening (r = 0.76, about 5.9 uV per uA), which in turn follows the shaper's boost-end-to-opening time (1.4 ns sigma). Narrow short switches (6.4/0.15 and 1.16/0.15) raised the boost step at tt from 44 uV to 56 uV, because the switch drop sets part of the copy current, and were replaced by l = 0.3 at twice the width.
+
+Supply current over its row
+   A longer fade and the fourth comparator cut put the channel's supply at 20 nA at 160.6 uA and 161.8 uA at tt. The tail reference now has three units into a diode of w = 1.3, narrower than a tail unit, which sets about the same unit current (static gm 0.816 mS against 0.826 mS) with 1 uA less of reference and about 1.5 uA less in the tail, and the supply is 159.1 uA. A stack of two unit diodes at 2 uA, tried first, raised the unit current by 8% through the upper device's body effect.
+
 Core layout
 -----------
 
