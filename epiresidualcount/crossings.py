@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (.+?) \((.+?)\) at (\w+)")
+ROW = re.compile(r"^row (\w+), ([^:]+): (.+)$")
 
 
 def read_log(path):
@@ -27,18 +27,17 @@ def main(argv):
         return 1
 
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Corner", "     - Row",
-             "     - Figure", "     - Limit", "     - Status"]
+             "     - Status", "     - Figure"]
     failed = 0
     for log in logs:
         bench, corner = log.stem.split(".", 1)
         rows, error = read_log(log)
         if error:
             failed += 1
-            lines += [f"   * - {bench}", f"     - {corner}", "     - none", f"     - {error}", "     -", "     - did not run"]
-        for name, status, figure, limit, _ in rows:
-            failed += status != "met"
-            lines += [f"   * - {bench}", f"     - {corner}", f"     - {name}", f"     - {figure}", f"     - {limit}",
-                      f"     - {status}"]
+            lines += [f"   * - {bench}", f"     - {corner}", "     - none", "     - did not run", f"     - {error}"]
+        for name, status, figure in rows:
+            failed += not status.startswith("met")
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {name}", f"     - {status}", f"     - {figure}"]
     print("\n".join(lines))
     print(f"\n{len(logs)} runs, {failed} misses or failed runs", file=sys.stderr)
     return 0

@@ -235,12 +235,16 @@ class Mim:
         box, cut = canvas.box, canvas.cut
         x0, y0 = x + 900, y + 1300
         x1, y1 = x0 + self.w, y0 + self.l
+        tx, ty = x0 + 540, y1 + 1700
+
+        # on a narrow capacitor the bottom-plate stack moves out past the plate,
+        # because its riser would otherwise pass within the spacing of the top plate's
+        bx, by = max(x1 - 300, tx + 640), y1 + 450
         box("capm", x0, y0, x1, y1)
-        box("m3", x0 - 140, y0 - 140, x1 + 140, y1 + 700)
+        box("m3", x0 - 140, y0 - 140, max(x1 + 140, bx + 250), y1 + 700)
 
         # met4 covers only the top-plate contacts, because Magic counts met4 over met3
         # as wiring capacitance even where the top plate lies between them
-        tx, ty = x0 + 540, y1 + 1700
         for cx in (tx - 200, tx + 200):
             for cy in (y1 - 340, y1 - 740):
                 cut("via3", cx, cy, 200)
@@ -251,7 +255,6 @@ class Mim:
 
         # via stacks up to met1
         top, bottom = self.device.pins
-        bx, by = x1 - 300, y1 + 450
         for cx, cy in ((tx, ty), (bx, by)):
             cut("via2", cx, cy, 200)
             box("m2", cx - 185, cy - 185, cx + 185, cy + 185)

@@ -10,8 +10,8 @@ def test_rows_and_failed_runs_are_listed(tmp_path, capsys):
     (tmp_path / "loop.ff_hot_high_rc.log").write_text("SIGNOFF ERROR: ngspice stopped\n")
     assert crossings.main(["crossings", str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert "     - 0.3546 us" in captured.out
-    assert "     - 16.2 ns" in captured.out
+    assert "     - 0.3546 us (at most 5) at ss_cold_high_supply" in captured.out
+    assert "     - missed on the schematic" in captured.out
     assert "SIGNOFF ERROR: ngspice stopped" in captured.out
     assert "3 runs, 2 misses or failed runs" in captured.err
 
