@@ -119,7 +119,7 @@ xcswitch copyx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=2.33 l=0.3 ad=0.6757 as=
 xrampp rampr boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xrampr rampr ramp vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm
 xrampn ramp boost vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast turn-on at boost start
-xrampc vdda ramp vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sets the fade with xrampr, and drops out once the switches are off
+xrampc vdda ramp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=10 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets the fade with xrampr, and drops out once the switches are off
 
 * input pair
 xinp drain1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=720 l=0.35 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5 $ wide for 0.83 mS at 44 uA
