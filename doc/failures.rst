@@ -160,6 +160,9 @@ Residue of +4.9% at ss_cold and -3.7% at ff_hot
 Mismatch at the opening grew with the steeper fade
    With the fade steep at the opening, reset_settle rose from 42.5 uV to 52.1 uV and code_sigma_20n from 1.05% to 1.31%. Across the samples the error follows the boost current left at the opening (r = 0.76, about 5.9 uV per uA), which in turn follows the shaper's boost-end-to-opening time (1.4 ns sigma). Narrow short switches (6.4/0.15 and 1.16/0.15) raised the boost step at tt from 44 uV to 56 uV, because the switch drop sets part of the copy current, and were replaced by l = 0.3 at twice the width.
 
+Late fade at ff_hot with the fourth comparator
+   With the fourth comparator cut in the channel, the residue at ff_hot read -0.67% and code_sigma_20n 1.5002% against 1.5%. The comparator's offset (4.2 mV sigma on the 0.6 V swing) adds about 0.7% of code spread to the OTA's share. The ramp capacitor went from 14/10 to 12/10, so less of the fade runs past the opening: the residue at ff_hot is -0.21%, code_sigma_20n 1.30%, and reset_settle 65 uV.
+
 Supply current over its row
    A longer fade and the fourth comparator cut put the channel's supply at 20 nA at 160.6 uA and 161.8 uA at tt. The tail reference now has three units into a diode of w = 1.3, narrower than a tail unit, which sets about the same unit current (static gm 0.816 mS against 0.826 mS) with 1 uA less of reference and about 1.5 uA less in the tail, and the supply is 159.1 uA. A stack of two unit diodes at 2 uA, tried first, raised the unit current by 8% through the upper device's body effect.
 
