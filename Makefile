@@ -28,6 +28,7 @@ CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_
 CROSSING_BENCHES := loop loop_boost ota_step delay startup cout channel
 
 crossings: cosim build/gds/core.gds
+	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do \
