@@ -20,10 +20,10 @@ is the number of packets per window. At 2 nA the first reset comes after about 1
 | Block | File | Contents |
 |---|---|---|
 | bias | `cells/bias.spice` | cascode mirror fed by the 5 uA bias input |
-| ota | `cells/ota.spice` | PMOS-input folded cascode, boosted during the first part of a reset |
-| comparator | `cells/comparator.spice` | complementary self-biased differential amplifier with an output inverter |
-| shaper | `cells/shaper.spice` | one-shot with a current-starved MIM delay chain |
-| core | `cells/core.spice` | comparator, shaper, transmission-gate reset switch and Cf |
+| ota | `cells/ota.spice` | PMOS-input folded cascode, boosted during the first part of a reset by switched units on their own gate line |
+| comparator | `cells/comparator.spice` | complementary self-biased first stage with matched followers ahead of its PMOS pair, three gain stages biased from the threshold input, a mirror output stage and inverters |
+| shaper | `cells/shaper.spice` | one-shot with a current-starved MIM delay chain, and a boost stage of its own |
+| core | `cells/core.spice` | comparator, shaper, lvt transmission-gate reset switch and Cf, drawn by `layout/core.py` |
 | channel | `cells/channel.spice` | bias, ota and core |
 | control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture and the two 16-bit counters |
 | fusion | `epiresidualcount/fusion.py` | fused code and errors against the 5 nA line from a channel run |
@@ -55,9 +55,14 @@ Two commands do all the set-up and the work. Both build the co-simulation librar
 | Command | What it does |
 |---|---|
 | `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) and prints the fused codes `code_2n`, `code_5n` and `code_20n` with their errors against the line. |
-| `make test` | Runs the Python tests and then `signoff run signoff/channel.toml`, the project's sign-off. This is the command that CI runs. |
+| `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
+| `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
+| `make test` | Runs the Python tests and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. This is the command that CI runs. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (`benches/crossings.toml`), and writes a table of the rows to `build/crossings/table.rst`. CI does not run it, and its results are kept in `doc/crossings.rst`. |
+| `make stepfit` | Runs ota_step and channel_mc at tt on the same seeds and fits the 20 nA code against the OTA's boost step. |
+| `make picture` | Redraws `doc/core_layout.png` from the GDS. |
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT`. `make test` installs pytest into `build/venv` from PyPI.
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT`. `make test` installs pytest into `build/venv` from PyPI.
 
 `signoff` runs every bench at the typical, slow and cold, and fast and hot corners, with fixed-seed mismatch where a row has samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints, and is not a sign-off.
 
@@ -67,12 +72,19 @@ Every bench is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 G
 
 | Bench | Figures | Content |
 |---|---|---|
-| channel | code_5n, err_2n_pct, pulse_err_2n_pct, err_20n_pct, idd_20n_ua | three channels and their logic at 2, 5 and 20 nA, 22 us |
+| channel | code_5n, err_2n_pct, err_20n_pct, idd_20n_ua, dead_ns, residue_pct | three channels and their logic at 2, 5 and 20 nA, 22 us |
 | channel_mc | code_20n | one channel at 20 nA under mismatch, 14 us |
-| offset | offset_mv | comparator trip point in a DC sweep about vth |
-| delay | delay_ns | CTIA and core on the 20 nA ramp, crossing to switch closing |
+| offset | offset_mv | the core's comparator trip point on a 1 mV/us ramp about vth |
+| delay | delay_ns, tp_ns, boost_ns | CTIA and core on the 20 nA ramp, crossing to switch closing |
 | loop | pm_deg | CTIA loop gain with the switch closed and 10 pF at the input |
-| startup | settle_us | comparator current after a 10 us supply ramp |
+| loop_boost | pm_deg | the same loop with boost held on |
+| ota_step | vos_off_mv, vos_on_mv, step_uv, fold_min_ua | OTA offset with boost off and on at DC, and its smallest folding-branch current |
+| reset_settle | err_uv | input node at the reset switch opening against its value 300 ns later, 20 nA |
+| cout | c_out_ff | capacitance of the integrator output with the OTA and core in place, at 0.6, 0.9 and 1.15 V |
+| startup | settle_us | the core's supply current after a 10 us supply ramp |
+| core_delay | delay_ns | the core alone, out ramped at 0.4 mV/ns through 10 kohm (`signoff/core.toml`) |
+
+In `signoff/channel.toml` the core is a drawn leaf: every bench that contains it simulates the netlist that Magic extracts from `build/gds/core.gds`, with capacitance only. Bias and OTA stay schematic and carry estimated wire loads.
 
 The channel bench writes its waveforms to `channel.dat` in the run folder, and `epiresidualcount/fusion.py` computes the figures from it. The errors at 2 nA and 20 nA are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, taken from the analog reset edges of the same run. A conversion that ends without done fails the run.
 
@@ -80,3 +92,5 @@ The channel bench writes its waveforms to `channel.dat` in the run folder, and `
 
 - `doc/design_review.rst`: the review of the plan, with the test that covers each case.
 - `doc/failures.rst`: design failures met on the way, with their causes and fixes.
+- `doc/crossings.rst`: the crossings run.
+- `doc/core_layout.png`: the drawn core.
