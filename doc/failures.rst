@@ -110,10 +110,10 @@ Offset above the schematic's on the extracted core
    The third cut read 4.07 mV on the schematic and 5.79 mV on the extracted core. The kit's mismatch model penalises narrow NMOS devices (1.21 times at w = 1 against 1.13 times at w = 1.5), and the layout split the pair into 1 um fingers. The pair is now 3/1, drawn in 1.5 um fingers.
 
 Offset of 3.56 mV on the extracted core
-   A per-device estimate (trip shift per mV of threshold, times the kit's mismatch sigma) agrees with the schematic samples within 1%. The NMOS pair alone gives about 2.5 mV and the lvt PMOS pair about 1.5 mV, a split near the best, so the first stage alone is near 3 mV. The NMOS pair's area is capped by the output node: 6 um2 took cout to 62 fF. A standard PMOS pair has only 70 mV of overdrive at ss_cold, an lvt PMOS pair at l = 6 lowers the stage-1 gain and raises the other shares, wider followers add 4.7 fF on ``out``, halving the diode current slows stage 1 to 15.6 ns, and a larger stage-2 pair costs 0.7 ns for each 0.25 mV. The row stays open at 3.56 mV (3.72 mV over 90 samples).
+   A per-device estimate (trip shift per mV of threshold, times the kit's mismatch sigma) agrees with the schematic samples within 1%. The NMOS pair alone gives about 2.5 mV and the lvt PMOS pair about 1.5 mV, a split near the best, so the first stage alone is near 3 mV. The NMOS pair's area is capped by the output node: 6 um2 took cout to 62 fF. A standard PMOS pair has only 70 mV of overdrive at ss_cold, an lvt PMOS pair at l = 6 lowers the stage-1 gain and raises the other shares, wider followers add 4.7 fF on ``out``, halving the diode current slows stage 1 to 15.6 ns, and a larger stage-2 pair costs 0.7 ns for each 0.25 mV. The row stays open at 3.56 mV (3.72 mV over 90 samples). In the channel's sign-off run it reads 4.23 mV, because the shaper's capacitors were resized afterwards, the placement moved, and the extracted netlist lists its devices in another order, so each seed draws other mismatch. The recorded attempts on this row are the first cut (2.27 mV on the schematic with a DC sweep, 3.16 mV on the extracted core with the ramp bench), the third cut (5.79 mV extracted) and this fourth cut.
 
 Output node at 42.6 fF
-   With the extracted wiring on ``out`` removed the node is 34.3 fF. The wiring adds 8.3 fF, 3.7 fF of it to ground from the tracks and the MIM bottom plate, and 2.2 fF from only 0.37 fF of coupling between ``out`` and ``o`` in the NMOS pair's row, multiplied by the first stage's gain. Reversing the pair's order made it worse (43.5 fF). The row stays open.
+   With the extracted wiring on ``out`` removed the node is 34.3 fF. The wiring adds 8.3 fF, 3.7 fF of it to ground from the tracks and the MIM bottom plate, and 2.2 fF from only 0.37 fF of coupling between ``out`` and ``o`` in the NMOS pair's row, multiplied by the first stage's gain. Reversing the pair's order made it worse (43.5 fF). The row stays open. The recorded attempts on it are the first cut (65.8 fF on the schematic), the second comparator cut (55.6 fF on the schematic, most of it the first OTA) and this fourth cut.
 
 Comparator current of 18.4 uA
    The wider first-stage tail adds about 1.5 uA at tt and the larger output copies about 1.1 uA, both for delay margin, and the channel's supply at 20 nA rose above its 160 uA row. A narrower bias mirror raised the current to 22.9 uA instead.

@@ -30,23 +30,33 @@ is the number of packets per window. At 2 nA the first reset comes after about 1
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/channel.toml` on commit 63ebfed (the first cut), on the schematic of every block (nothing is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C). Mismatch rows use fixed seeds at tt. That run ended SIGNOFF FAIL on the three missed rows below, which were then listed with these figures in `signoff/pending`, so that the same run ends SIGNOFF OPEN. Worst means the worst corner.
+The figures below come from the CI run of commit d251fcd on a clean clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| fused code at 5 nA (code_5n_tt) | 1.35 to 1.95 | 1.578 | | met |
-| fused code at 5 nA, every corner (code_5n) | 1.1 to 2.3 | 1.578 | 1.318 (ss_cold) | met |
-| fused code at 2 nA against the line (fused_2n) | within 2% | | 1.48% (ff_hot) | met |
-| pulse count alone at 2 nA (pulse_only_2n, stretch) | within 2% | -100% | | printed |
-| fused code at 20 nA against the line (fused_20n) | within 3% | -3.22% | -3.99% (ff_hot) | open |
-| comparator offset sigma, 30 samples (comp_offset_sigma) | 3 mV | 2.27 mV | | met on the schematic |
-| fused-code sigma at 20 nA, 25 samples (code_sigma_20n) | 1.5% | 20.4% | | open |
-| crossing to switch closing at 20 nA (reset_delay) | 15 ns | 16.5 ns | 24.2 ns (ss_cold) | open |
-| CTIA phase margin, switch closed (ctia_pm) | 55 deg | 77.6 deg | 77.4 deg (ff_hot) | met |
-| supply current at 20 nA (idd_20n) | 160 uA | 151.1 uA | | met |
-| comparator start-up (comp_startup) | 5 us | 0 us | 4.88 us (ss_cold) | met |
+In the netlist column, extracted means that the bench simulates the core as Magic extracts it from `build/gds/core.gds` (capacitance only) with bias and OTA on the schematic, which carries estimated wire loads, and schematic means that the bench contains no core.
 
-The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. At tt the logic's own 20 nA code is -2.93% from the line. The model, the logic testbench, the reset test, the OpenROAD flow, the drawn core and the planted faults are not built yet, so their rows are open too.
+| Row | Limit | tt | Worst | Netlist | Status |
+|---|---|---|---|---|---|
+| fused code at 5 nA (code_5n_tt) | 1.35 to 1.95 | 1.441 | | extracted | met |
+| fused code at 5 nA, every corner (code_5n) | 1.1 to 2.3 | 1.441 | 1.260 (ss_cold) | extracted | met |
+| fused code at 2 nA against the line (fused_2n) | within 2% | 1.40% | 1.49% (ss_cold) | extracted | met |
+| pulse count alone at 2 nA (pulse_only_2n, stretch) | within 2% | -100% | | extracted | printed |
+| fused code at 20 nA against the line (fused_20n) | within 3% | -2.86% | -2.86% (tt) | extracted | met |
+| comparator offset sigma, 30 samples (comp_offset_sigma) | 3 mV | 4.23 mV | | extracted | open |
+| fused-code sigma at 20 nA, 25 samples (code_sigma_20n) | 1.5% | 1.30% | | extracted | met |
+| crossing to switch closing at 20 nA (reset_delay) | 15 ns | 12.7 ns | 14.7 ns (ss_cold) | extracted | met |
+| CTIA phase margin, switch closed (ctia_pm) | 55 deg | 83.8 deg | 83.6 deg (ff_hot) | extracted | met |
+| supply current at 20 nA (idd_20n) | 160 uA | 159.0 uA | | extracted | met |
+| comparator start-up (comp_startup) | 5 us | 0 us | 0.66 us (ss_cold) | extracted | met |
+| OTA boost step sigma, 30 samples (boost_step_sigma, own) | 50 uV | 32.1 uV | | schematic | met |
+| smallest folding-branch current (fold_min, own) | 6 uA | 12.65 uA | 12.65 uA (tt) | schematic | met |
+| folding-branch current in every sample (fold_min_mc, own) | 6 uA | lowest 9.79 uA | | schematic | met |
+| CTIA phase margin with boost on (ctia_pm_boost, own) | 55 deg | 81.9 deg | 81.9 deg (ff_hot) | extracted | met |
+| output node capacitance (cout_max, own) | 36 fF | 42.5 fF | 42.5 fF (tt) | extracted | open |
+| input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 65.1 uV | | extracted | open |
+| reset residue at ff_hot (residue_ff, own) | within 0.5% | | -0.21% (ff_hot) | extracted | met |
+| core delay, out ramped through 10 kohm (core_delay, own, `signoff/core.toml`) | 15 ns | 12.6 ns | 14.4 ns (ss_cold) | extracted | met |
+
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The planted faults (Cf's plates swapped in the layout, and a sink unit of the OTA wired to the sink diode) are caught. The model, the logic testbench, the reset test and the OpenROAD flow are not built yet, so their rows are open. The crossings run is in `doc/crossings.rst`.
 
 ## Use
 
