@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the channel was designed, with its cause and the fix that is now in the design.
+Each entry is a failure met while the channel was designed, with its cause and the fix that is now in the design. Its figures come from ``signoff sim`` runs of the benches that it names, on the commit that its section or entry names.
 
 Control logic co-simulation
 ---------------------------
@@ -33,6 +33,8 @@ The start-up measure voided its run
 Comparator, second cut
 ----------------------
 
+Figures from runs on commit c3761be, schematic.
+
 The PMOS input pair starved
    With standard-threshold PMOS devices the input pair's threshold is 1.08 V to 1.16 V at ss_cold, so the shifted inputs left it below threshold. The pair is now lvt, with 0.31 V of Vsg above threshold at ss_cold and 1.71 V.
 
@@ -57,7 +59,7 @@ Reset switch too resistive
 Comparator, third cut
 ---------------------
 
-The second cut used polysilicon load resistors, which the layout script does not draw and whose model loses its temperature coefficient in ngspice. The third cut has MOSFETs only.
+The second cut used polysilicon load resistors, which the layout script does not draw and whose model loses its temperature coefficient in ngspice. The third cut has MOSFETs only. Figures from runs on commits 976ce94 and a4d9bcf, with the extracted core where the entry says so.
 
 Idle diode loads drifted
    With diode loads on stages 2 to 4, the diode of the side that carried no current drifted toward one threshold below vdda and took several ns to come back, and the delay grew to 25 ns to 106 ns. Stages 2 and 3 now have lvt triode loads, and small sinks keep both stage-4 diodes on.
@@ -98,7 +100,7 @@ Offset of 4.07 mV
 Comparator, fourth cut
 ----------------------
 
-The fourth cut keeps the third cut's stages with a wider first-stage tail (w = 3), an NMOS pair of 3/1 in place of 2/1.5 at the same gate area, stage-1 diodes of twice the area and output copies at 1.5 times the stage-4 current, and draws the comparator in hand-placed rows. Its figures on the extracted core are in the README.
+The fourth cut keeps the third cut's stages with a wider first-stage tail (w = 3), an NMOS pair of 3/1 in place of 2/1.5 at the same gate area, stage-1 diodes of twice the area and output copies at 1.5 times the stage-4 current, and draws the comparator in hand-placed rows. Figures from runs on commit 54d62fc, extracted core. Its figures in the channel's sign-off run are in the README.
 
 Extracted delay of 18 ns at ss_cold
    Extracted netlists rebuilt with one net's wiring removed at a time showed that the output-stage node ``o5`` costs about 0.6 ns for each fF of wiring and ``o``, ``o4`` and the stage-2 and stage-3 outputs 0.1 ns to 0.3 ns per fF, and that all the comparator's wiring together cost about 8 ns. The comparator is now drawn one stage to a row, flush left, with the stage-4 devices, the output stage and the inverters in one row, no end dummies on pairs after the first stage, and the fast nets on the tracks nearest their row. core_delay at ss_cold fell from 17.95 ns to 14.42 ns. Narrower rows from the automatic placement made it worse (19 ns to 21 ns), because more nets needed vertical spines.
@@ -122,16 +124,16 @@ OTA
 ---
 
 Code sigma of 20.4% at 20 nA, first attempt
-   In the first cut the 20 nA code spread over 25 samples with a sigma of 20.4% of its mean. Two samples rerun with boost disabled came within 1.7% of each other. Boost switched a second tail and sink pair in, whose mismatch changed the OTA's offset by a different step in every sample, and the step was still 37% unsettled when the switch opened. The OTA was redesigned for the second attempt below.
+   In the first cut (the CI run of commit cbd0337) the 20 nA code spread over 25 samples with a sigma of 20.4% of its mean. Two samples rerun with boost disabled came within 1.7% of each other. Boost switched a second tail and sink pair in, whose mismatch changed the OTA's offset by a different step in every sample, and the step was still 37% unsettled when the switch opened. The OTA was redesigned for the second attempt below.
 
 A sample that never converted
    One sample held its input 67 mV below vref and never reset, because each folding branch carried only the difference of a 61 uA sink and a 54 uA half-tail, about 7 uA, and mismatch took one branch to zero. The tail and sinks are now made of matched units, so each branch keeps at least 8 uA in every sample.
 
 Code sigma of 7.0% at 20 nA, second attempt
-   The second OTA runs its sinks, its top mirror and its input pair at one inversion level, and boost raises the tail current 3.4 times by a second reference and a second diode unit. Its DC boost step (ota_step) came to 66.9 uV sigma over 30 samples, and channel_mc read 7.0%. A fit of channel_mc against ota_step on the same seeds (``make stepfit``, which first showed that the two benches draw the same OTA mismatch, the static offsets of reset_settle and ota_step agreeing with a correlation of 0.99999) gave r squared 0.03, so the DC step explains almost none of the spread. Reruns showed the cause: after boost the tail gate, the sink gate and the top mirror return at different rates over 20 ns to 100 ns, while the switch opens about 12 ns after boost ends. The input node at the opening then sits +293 uV to -480 uV from where it settles, which is 2 fC to 5 fC of a 30 fC packet. Its sensitivity is -110 uV per mV of sink mismatch and -72 uV per mV of mirror mismatch. The reset_settle bench prints this error and the bias-node excursions, and read 195 uV sigma at tt.
+   The second OTA (commit 148b6af, schematic) runs its sinks, its top mirror and its input pair at one inversion level, and boost raises the tail current 3.4 times by a second reference and a second diode unit. Its DC boost step (ota_step) came to 66.9 uV sigma over 30 samples, and channel_mc read 7.0%. A fit of channel_mc against ota_step on the same seeds (``make stepfit``, which first showed that the two benches draw the same OTA mismatch, the static offsets of reset_settle and ota_step agreeing with a correlation of 0.99999) gave r squared 0.03, so the DC step explains almost none of the spread. Reruns showed the cause: after boost the tail gate, the sink gate and the top mirror return at different rates over 20 ns to 100 ns, while the switch opens about 12 ns after boost ends. The input node at the opening then sits +293 uV to -480 uV from where it settles, which is 2 fC to 5 fC of a 30 fC packet. Its sensitivity is -110 uV per mV of sink mismatch and -72 uV per mV of mirror mismatch. The reset_settle bench prints this error and the bias-node excursions, and read 195 uV sigma at tt.
 
 Code sigma at 20 nA, third attempt
-   The third OTA keeps every bias gate still. 44 extra tail units sit on their own gate line (``gboost``, with its own 1 uA reference and a 0.8 pF capacitor) behind source switches, and only the copy into the sink diode is switched, in the same ratio, so every branch current scales by one factor (about 2.4 times gm). Both switches share a gate node that falls at once when boost starts and rises through about 20 kohm and an NMOS capacitor, so the extra current fades over several ns. code_sigma_20n then read 1.05% at tt on the schematic (met), and the input error at the opening (reset_settle) 30.3 uV sigma against its own 21 uV row. The failures met on the way follow.
+   The third OTA (commit 8deeeb1, schematic, and the entries below up to the next attempt) keeps every bias gate still. 44 extra tail units sit on their own gate line (``gboost``, with its own 1 uA reference and a 0.8 pF capacitor) behind source switches, and only the copy into the sink diode is switched, in the same ratio, so every branch current scales by one factor (about 2.4 times gm). Both switches share a gate node that falls at once when boost starts and rises through about 20 kohm and an NMOS capacitor, so the extra current fades over several ns. code_sigma_20n then read 1.05% at tt on the schematic (met), and the input error at the opening (reset_settle) 30.3 uV sigma against its own 21 uV row. The failures met on the way follow.
 
 Extra sink units on the static sink line
    Switched sink units on ``gsink`` gave a boost step of 1081 uV sigma, because the sinks' gm per side (1.24 mS) exceeds the pair's, so their mismatch dominates the offset and the extra units add a mismatch draw of their own. The sinks now keep their own devices at boost.
@@ -155,19 +157,21 @@ What the third attempt leaves
    At the opening ``gsink`` is still 8 mV high and ``mirror`` 22 mV low, so the boosted state has not faded, and each sample's error follows the mirror (correlation 0.53) and the cascode gate line (0.51). The spread of the time from boost end to the opening (1.24 ns sigma) adds to it. The boost step reads 44.3 uV at tt and 49.8 uV at ff_hot, but 81.4 uV at ss_cold, which has not been analysed. reset_settle_sigma and boost_step_sigma stay open with these figures.
 
 Residue of +4.9% at ss_cold and -3.7% at ff_hot
-   With the third OTA and the extracted core the reset left +1.2% of the packet at tt, +4.9% at ss_cold and -3.7% at ff_hot, and fused_2n read +3.25% at ss_cold. The residue is the sum of two charges of opposite sign. At ss_cold the input had not returned to vref at the opening (166 uV above its final value 2 ns before it, against 11 uV after a forced reset), because the fade itself lifts the input just ahead of the opening. At ff_hot the fade was still running after the opening (the switch gate at 1.29 V of 1.89 V), and the bias recovery pushed about -2 fC onto Cf. A stronger boost widened the spread between the corners. The boost diode stack is now three units (about 2 uA in each extra unit, boosted gm 1.51 mS), the source switches are long and narrow (12.8/0.3 and 2.33/0.3) so the units fade along the ramp, and the ramp capacitor is a PMOS to vdda, which holds charge only while the switches conduct. The residue is then +1.0% at ss_cold and -0.3% at ff_hot. A fast fade (a ramp capacitor 2 um to 4 um wide) gave +7% to +8% at every corner, because the disturbance then landed when only static gm was left, and fewer sink-copy units starved the folding branches at boost.
+   With the third OTA and the extracted core (commit 6fb0475; the fourth attempt is commit fa120ad) the reset left +1.2% of the packet at tt, +4.9% at ss_cold and -3.7% at ff_hot, and fused_2n read +3.25% at ss_cold. The residue is the sum of two charges of opposite sign. At ss_cold the input had not returned to vref at the opening (166 uV above its final value 2 ns before it, against 11 uV after a forced reset), because the fade itself lifts the input just ahead of the opening. At ff_hot the fade was still running after the opening (the switch gate at 1.29 V of 1.89 V), and the bias recovery pushed about -2 fC onto Cf. A stronger boost widened the spread between the corners. The boost diode stack is now three units (about 2 uA in each extra unit, boosted gm 1.51 mS), the source switches are long and narrow (12.8/0.3 and 2.33/0.3) so the units fade along the ramp, and the ramp capacitor is a PMOS to vdda, which holds charge only while the switches conduct. The residue is then +1.0% at ss_cold and -0.3% at ff_hot. A fast fade (a ramp capacitor 2 um to 4 um wide) gave +7% to +8% at every corner, because the disturbance then landed when only static gm was left, and fewer sink-copy units starved the folding branches at boost.
 
 Mismatch at the opening grew with the steeper fade
    With the fade steep at the opening, reset_settle rose from 42.5 uV to 52.1 uV and code_sigma_20n from 1.05% to 1.31%. Across the samples the error follows the boost current left at the opening (r = 0.76, about 5.9 uV per uA), which in turn follows the shaper's boost-end-to-opening time (1.4 ns sigma). Narrow short switches (6.4/0.15 and 1.16/0.15) raised the boost step at tt from 44 uV to 56 uV, because the switch drop sets part of the copy current, and were replaced by l = 0.3 at twice the width.
 
 Late fade at ff_hot with the fourth comparator
-   With the fourth comparator cut in the channel, the residue at ff_hot read -0.67% and code_sigma_20n 1.5002% against 1.5%. The comparator's offset (4.2 mV sigma on the 0.6 V swing) adds about 0.7% of code spread to the OTA's share. The ramp capacitor went from 14/10 to 12/10, so less of the fade runs past the opening: the residue at ff_hot is -0.21%, code_sigma_20n 1.30%, and reset_settle 65 uV.
+   With the fourth comparator cut in the channel (the run of commit 4cc973e), the residue at ff_hot read -0.67% and code_sigma_20n 1.5002% against 1.5%. The comparator's offset (4.2 mV sigma on the 0.6 V swing) adds about 0.7% of code spread to the OTA's share. The ramp capacitor went from 14/10 to 12/10, so less of the fade runs past the opening: the residue at ff_hot is -0.21%, code_sigma_20n 1.30%, and reset_settle 65 uV (commit 240d108).
 
 Supply current over its row
-   A longer fade and the fourth comparator cut put the channel's supply at 20 nA at 160.6 uA and 161.8 uA at tt. The tail reference now has three units into a diode of w = 1.3, narrower than a tail unit, which sets about the same unit current (static gm 0.816 mS against 0.826 mS) with 1 uA less of reference and about 1.5 uA less in the tail, and the supply is 159.1 uA. A stack of two unit diodes at 2 uA, tried first, raised the unit current by 8% through the upper device's body effect.
+   A longer fade and the fourth comparator cut put the channel's supply at 20 nA at 160.6 uA and 161.8 uA at tt. The tail reference now has three units into a diode of w = 1.3, narrower than a tail unit, which sets about the same unit current (static gm 0.816 mS against 0.826 mS) with 1 uA less of reference and about 1.5 uA less in the tail, and the supply is 159.1 uA (commit 4cc973e). A stack of two unit diodes at 2 uA, tried first, raised the unit current by 8% through the upper device's body effect.
 
 Core layout
 -----------
+
+Figures from runs on the layout branch up to commit afa197f, with the first cut's comparator.
 
 Out node at 26 fF of wiring
    The first drawing put met4 over the whole MIM, which Magic extracted as 3.6 fF from ``in`` to ``out``, and long parallel tracks added the rest. Met4 now covers only the via3 cluster of the top plate, ``out`` takes the lowest track with the track above kept clear, and the columns beside its strap stay free.
@@ -187,11 +191,13 @@ MIM width and length swapped
 DRC findings while drawing
    KLayout flagged a 25 nm lvtn gap between abutting low-threshold devices, Magic flagged a dummy's gate bar without met1 enclosure and notches between close via landings on narrow tracks. lvtn now reaches the device edges, the bar spans both contacts and close landings are merged.
 
-Open misses of the first cut
-----------------------------
+Misses of the first cut
+-----------------------
+
+Figures from the CI run of commit cbd0337. Both misses are closed in the channel's sign-off run named in the README, by the fourth comparator cut and its compact layout (reset_delay 14.7 ns at ss_cold, fused_20n -2.86% at worst).
 
 Comparator delay of 16.5 ns
-   On the 20 nA ramp the comparator takes 16.5 ns from the crossing to the switch closing at the typical corner, against 15 ns. Its two gain stages run at about 8 uA, which is too little gain-bandwidth for a 0.4 mV/ns ramp. The fix is more gain in the first stage at the same input load, and is listed as open.
+   On the 20 nA ramp the comparator takes 16.5 ns from the crossing to the switch closing at the typical corner, against 15 ns. Its two gain stages run at about 8 uA, which is too little gain-bandwidth for a 0.4 mV/ns ramp. The fix was more gain after a low-impedance first stage and a compact layout, in the third and fourth cuts.
 
 Error at 20 nA beyond 3% with rounding at its worst
-   At the typical corner the 20 nA code is -2.93% from the line as the logic rounds it, and -3.22% with both clock roundings at their worst. The comparator delay above adds about 11 ns of dead time to the 37 ns of the budget. The row is listed as open until the comparator is faster.
+   At the typical corner the 20 nA code is -2.93% from the line as the logic rounds it, and -3.22% with both clock roundings at their worst. The comparator delay above adds about 11 ns of dead time to the 37 ns of the budget. The faster comparator closed it.
