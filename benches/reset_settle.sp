@@ -50,10 +50,9 @@ let packet_err_pct = err_uv*11.2e-12/30e-15*1e-4
 * it dies away, and an input not yet back at vref does the same
 let t_pre2 = t_open2 - 2n
 meas tran vin_pre2 find v(in_a) at=$&t_pre2
-meas tran ramp_open find v(xch_a.xota.ramp) at=$&t_open2
+meas tran ramp_open_v find v(xch_a.xota.ramp) at=$&t_open2
 meas tran boost_open find @m.xch_a.xota.xtswitch.msky130_fd_pr__pfet_01v8[id] at=$&t_open2
 let vin_pre_uv = (vin_pre2 - vin_late2)*1e6
-let ramp_open_v = ramp_open
 let boost_open_ua = abs(boost_open)*1e6
 
 * bias nodes at the opening against the same later time

@@ -10,7 +10,7 @@ ROW = re.compile(r"^row (\w+), ([^:]+): (.+)$")
 def read_log(path):
     """The rows judged in one log, or an error when the bench did not run."""
     text = path.read_text()
-    rows = [ROW.match(line).groups() for line in text.splitlines() if ROW.match(line)]
+    rows = [match.groups() for match in map(ROW.match, text.splitlines()) if match]
     if not rows:
         last = text.strip().splitlines()[-1] if text.strip() else "empty log"
         return [], last
