@@ -1,0 +1,246 @@
+"""Behavioural model of the residual-time-counting channel.
+
+Each reset removes the packet
+
+    Q0 = (v_trip - v_start) (Cf + (C_in + Cf) / A0),     v_trip = vth + v_os,comp,
+
+where v_start is the integrator output after a forced reset and the OTA's
+finite gain A0 makes the input node take its share.  A natural reset also
+leaves the residue r, so the period is
+
+    P = (Q0 + r) / I + T_d,     T_d = t_d + t_p + T_x,     T_x = C_in C_o / (Cf gm),
+
+and the first interval after the forced reset, which carries no residue, is
+P - r / I.  I is the photocurrent plus the input leakage.  The logic counts the
+resets N that rise before the window closes and then the clock cycles n to the
+next one, and the fused code is Tc (N + 1) / (Tc + n / f) after the logic's
+fixed latency is removed.
+"""
+
+import math
+import sys
+from dataclasses import MISSING, dataclass, fields, replace
+from pathlib import Path
+
+from epiresidualcount.fusion import CLOCK_HZ, FIT_CURRENT, WINDOW_CYCLES, WINDOW_S, fused_code
+
+CAPTURE_CYCLES = 2
+COUNT_MAX = 0xFFFF
+
+# last clock edge, counted from frc falling, at which a rising reset still goes into N
+WINDOW_LAST_EDGE = WINDOW_CYCLES - 1 - 2
+
+
+class ParameterError(Exception):
+    """A parameter file that the model cannot use."""
+
+
+@dataclass(frozen=True)
+class Parameters:
+    cf: float            # feedback capacitor, F
+    c_in: float          # detector and OTA input, F
+    c_out: float         # integrator output node, F
+    gm: float            # OTA transconductance, S
+    a0: float            # OTA gain at DC
+    v_trip: float        # threshold, V
+    comp_offset: float   # comparator offset, V
+    v_start: float       # integrator output after a forced reset, V
+    t_d: float           # crossing to switch closing, s
+    t_p: float           # reset pulse, s
+    residue: float       # charge left by a natural reset, C
+    leakage: float       # input leakage, drawn like the photocurrent, A
+    noise: float = 0.0   # comparator input noise, V rms
+    frc_delay: float = 0.0   # clock edge to frc at the switch, s
+
+    @property
+    def packet(self):
+        swing = self.v_trip + self.comp_offset - self.v_start
+        return swing * (self.cf + (self.c_in + self.cf) / self.a0)
+
+    @property
+    def handover(self):
+        return self.c_in * self.c_out / (self.cf * self.gm)
+
+    @property
+    def dead_time(self):
+        return self.t_d + self.t_p + self.handover
+
+    def period(self, current):
+        return (self.packet + self.residue) / (current + self.leakage) + self.dead_time
+
+    def first_interval(self, current):
+        """frc falling to the first reset, which follows a forced reset without residue."""
+        return self.frc_delay + self.period(current) - self.residue / (current + self.leakage)
+
+
+# design values at typical, for stimulus where no block run is at hand
+NOMINAL = Parameters(cf=50e-15, c_in=11.2e-12, c_out=36e-15, gm=1.3e-3, a0=3000.0, v_trip=1.2,
+                     comp_offset=0.0, v_start=0.6, t_d=10e-9, t_p=25e-9, residue=0.0, leakage=0.0)
+
+
+def read_parameters(path):
+    """Parameters from lines of "name = value" in SI units, as the block runs print them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ParameterError(f"{path} line {number} is not a number: {line.strip()}") from None
+        if not equals or not math.isfinite(value):
+            raise ParameterError(f"{path} line {number} is not a number: {line.strip()}")
+        values[name.strip()] = value
+    return parameters_from(values, str(path))
+
+
+def parameters_from(values, source="parameters"):
+    known = {field.name for field in fields(Parameters)}
+    required = {field.name for field in fields(Parameters) if field.default is MISSING}
+    unknown = sorted(set(values) - known)
+    missing = sorted(required - set(values))
+    if unknown:
+        raise ParameterError(f"{source} names unknown parameters: {', '.join(unknown)}")
+    if missing:
+        raise ParameterError(f"{source} lacks {', '.join(missing)}")
+    result = Parameters(**values)
+    for name in ("cf", "c_in", "c_out", "gm", "a0", "t_d", "t_p"):
+        if getattr(result, name) <= 0:
+            raise ParameterError(f"{source} gives {name} = {getattr(result, name)}, which must be positive")
+    if result.packet <= 0:
+        raise ParameterError(f"{source} gives no positive packet")
+    return result
+
+
+# pulse train and the logic's counts
+
+def reset_times(current, parameters, stop):
+    """Rising reset pulses up to stop, timed from the clock edge at which frc falls."""
+    if current + parameters.leakage <= 0:
+        return []
+    times = [parameters.first_interval(current)]
+    period = parameters.period(current)
+    while times[-1] + period <= stop:
+        times.append(times[-1] + period)
+    return [time for time in times if time <= stop]
+
+
+def counts(resets):
+    """N, n and no_pulse that the logic gives for resets timed from the clock edge at which frc falls.
+
+    A reset rising within a clock period before edge k is sampled there and
+    reaches the counters CAPTURE_CYCLES edges later.
+    """
+    period = 1 / CLOCK_HZ
+    sampled = [math.ceil(time / period - 1e-9) for time in resets]
+    pulses = sum(edge <= WINDOW_LAST_EDGE for edge in sampled)
+    later = [edge for edge in sampled if edge > WINDOW_LAST_EDGE]
+    if not later or later[0] - WINDOW_LAST_EDGE - 1 > COUNT_MAX:
+        return min(pulses, COUNT_MAX), COUNT_MAX, True
+    return min(pulses, COUNT_MAX), later[0] - WINDOW_LAST_EDGE - 1, False
+
+
+@dataclass
+class Prediction:
+    current: float
+    pulses: int
+    cycles: int
+    no_pulse: bool
+    code: float
+    exact_code: float
+
+
+def predict(current, parameters):
+    """N, n and the fused code, quantized as the logic does and exact."""
+    horizon = WINDOW_S + (COUNT_MAX + WINDOW_CYCLES) / CLOCK_HZ
+    resets = reset_times(current, parameters, horizon)
+    pulses, cycles, no_pulse = counts(resets)
+    code = fused_code(pulses, cycles) if not no_pulse else 0.0
+    exact = WINDOW_S * (pulses + 1) / (resets[pulses] - parameters.frc_delay) if not no_pulse else 0.0
+    return Prediction(current, pulses, cycles, no_pulse, code, exact)
+
+
+def line_error(parameters, current, exact=True):
+    """Error of the code at current against the line through the code at the fit current."""
+    attribute = "exact_code" if exact else "code"
+    code = getattr(predict(current, parameters), attribute)
+    fit = getattr(predict(FIT_CURRENT, parameters), attribute)
+    return code / (fit * current / FIT_CURRENT) - 1
+
+
+# error breakdown
+
+TERMS = {
+    "dead time": {"t_d": 0.0, "t_p": 0.0, "c_out": 0.0},
+    "residue": {"residue": 0.0},
+    "leakage": {"leakage": 0.0},
+    "finite gain": {"a0": math.inf},
+    "comparator offset": {"comp_offset": 0.0},
+}
+
+
+def _without(parameters, changes):
+    return replace(parameters, **changes)
+
+
+def breakdown(parameters, current):
+    """Share of each term in the error against the line, each taken out alone, in percent."""
+    total = line_error(parameters, current)
+    shares = {}
+    for name, changes in TERMS.items():
+        shares[name] = 100 * (total - line_error(_without(parameters, changes), current))
+    shares["clock rounding"] = 100 * (line_error(parameters, current, exact=False) - total)
+    shares["total"] = 100 * total
+    return shares
+
+
+def noise_sigma(parameters, current):
+    """Code sigma from comparator noise, as a share of the code.
+
+    An estimate, because ngspice has no periodic noise analysis: the input noise
+    from .noise moves each crossing by v_n Cf / I, and the charge integrated
+    meanwhile is reset with the packet, so the N + 1 periods add their jitter.
+    """
+    prediction = predict(current, parameters)
+    if prediction.no_pulse:
+        return 0.0
+    jitter = parameters.noise * parameters.cf / (current + parameters.leakage)
+    elapsed = WINDOW_S * (prediction.pulses + 1) / prediction.exact_code
+    return math.sqrt(prediction.pulses + 1) * jitter / elapsed
+
+
+def report(parameters, currents):
+    lines = [f"packet_fc = {1e15 * parameters.packet:.6g}",
+             f"handover_ns = {1e9 * parameters.handover:.6g}",
+             f"dead_time_ns = {1e9 * parameters.dead_time:.6g}"]
+    for current in currents:
+        prediction = predict(current, parameters)
+        label = f"{1e9 * current:g}".replace(".", "p")
+        lines.append(f"model_pulses_{label}n = {prediction.pulses}")
+        lines.append(f"model_cycles_{label}n = {prediction.cycles}")
+        lines.append(f"model_code_{label}n = {prediction.code:.6g}")
+        for term, share in breakdown(parameters, current).items():
+            lines.append(f"# {1e9 * current:g} nA {term}: {share:+.3f}%")
+    return lines
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: python3 -m epiresidualcount.model PARAMETERS CURRENT_NA...", file=sys.stderr)
+        return 2
+    try:
+        parameters = read_parameters(argv[0])
+        currents = [1e-9 * float(text) for text in argv[1:]]
+    except (ParameterError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(parameters, currents)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
