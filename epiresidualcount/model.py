@@ -44,13 +44,21 @@ class Parameters:
     a0: float            # OTA gain at DC
     v_trip: float        # threshold, V
     comp_offset: float   # comparator offset, V
-    v_start: float       # integrator output after a forced reset, V
+    v_ref: float         # reset reference, V
+    ota_offset: float    # OTA offset, V
+    injection: float     # output step when the switch opens, V
     t_d: float           # crossing to switch closing, s
     t_p: float           # reset pulse, s
-    residue: float       # charge left by a natural reset, C
+    residue: float       # charge left by a natural reset at FIT_CURRENT, C
     leakage: float       # input leakage, drawn like the photocurrent, A
-    noise: float = 0.0   # comparator input noise, V rms
-    frc_delay: float = 0.0   # clock edge to frc at the switch, s
+    residue_slope: float = 0.0   # change of the residue with current, C/A
+    t_p_forced: float = None     # forced reset from frc falling to the switch opening, s
+    noise: float = 0.0           # comparator input noise, V rms
+    frc_delay: float = 0.0       # clock edge to frc at the switch, s
+
+    @property
+    def v_start(self):
+        return self.v_ref + self.ota_offset + self.injection
 
     @property
     def packet(self):
@@ -65,17 +73,23 @@ class Parameters:
     def dead_time(self):
         return self.t_d + self.t_p + self.handover
 
+    def residue_at(self, current):
+        return self.residue + self.residue_slope * (current - FIT_CURRENT)
+
     def period(self, current):
-        return (self.packet + self.residue) / (current + self.leakage) + self.dead_time
+        return (self.packet + self.residue_at(current)) / (current + self.leakage) + self.dead_time
 
     def first_interval(self, current):
-        """frc falling to the first reset, which follows a forced reset without residue."""
-        return self.frc_delay + self.period(current) - self.residue / (current + self.leakage)
+        """Clock edge of frc falling to the first reset, which follows a forced reset without residue."""
+        forced = self.t_p if self.t_p_forced is None else self.t_p_forced
+        ramp = self.packet / (current + self.leakage)
+        return self.frc_delay + forced + self.handover + ramp + self.t_d
 
 
 # design values at typical, for stimulus where no block run is at hand
 NOMINAL = Parameters(cf=50e-15, c_in=11.2e-12, c_out=36e-15, gm=1.3e-3, a0=3000.0, v_trip=1.2,
-                     comp_offset=0.0, v_start=0.6, t_d=10e-9, t_p=25e-9, residue=0.0, leakage=0.0)
+                     comp_offset=0.0, v_ref=0.6, ota_offset=0.0, injection=0.0, t_d=10e-9, t_p=25e-9,
+                     residue=0.0, leakage=0.0)
 
 
 def read_parameters(path):
@@ -108,8 +122,8 @@ def parameters_from(values, source="parameters"):
     if missing:
         raise ParameterError(f"{source} lacks {', '.join(missing)}")
     result = Parameters(**values)
-    for name in ("cf", "c_in", "c_out", "gm", "a0", "t_d", "t_p"):
-        if getattr(result, name) <= 0:
+    for name in ("cf", "c_in", "c_out", "gm", "a0", "t_d", "t_p", "t_p_forced"):
+        if getattr(result, name) is not None and getattr(result, name) <= 0:
             raise ParameterError(f"{source} gives {name} = {getattr(result, name)}, which must be positive")
     if result.packet <= 0:
         raise ParameterError(f"{source} gives no positive packet")
@@ -150,18 +164,24 @@ class Prediction:
     pulses: int
     cycles: int
     no_pulse: bool
-    code: float
-    exact_code: float
+    elapsed: float       # frc falling to reset N + 1, s
+
+    @property
+    def code(self):
+        return 0.0 if self.no_pulse else fused_code(self.pulses, self.cycles)
+
+    @property
+    def exact_code(self):
+        return 0.0 if self.no_pulse else WINDOW_S * (self.pulses + 1) / self.elapsed
 
 
 def predict(current, parameters):
-    """N, n and the fused code, quantized as the logic does and exact."""
+    """N, n and the elapsed time that sets the fused code."""
     horizon = WINDOW_S + (COUNT_MAX + WINDOW_CYCLES) / CLOCK_HZ
     resets = reset_times(current, parameters, horizon)
     pulses, cycles, no_pulse = counts(resets)
-    code = fused_code(pulses, cycles) if not no_pulse else 0.0
-    exact = WINDOW_S * (pulses + 1) / (resets[pulses] - parameters.frc_delay) if not no_pulse else 0.0
-    return Prediction(current, pulses, cycles, no_pulse, code, exact)
+    elapsed = math.inf if no_pulse else resets[pulses] - parameters.frc_delay
+    return Prediction(current, pulses, cycles, no_pulse, elapsed)
 
 
 def line_error(parameters, current, exact=True):
@@ -172,14 +192,40 @@ def line_error(parameters, current, exact=True):
     return code / (fit * current / FIT_CURRENT) - 1
 
 
+def worst_line_error(parameters, current):
+    """Largest error against the line with both conversions' clock rounding at either end of its bound."""
+    half = 0.5 / CLOCK_HZ
+    conversion = predict(current, parameters)
+    fit = predict(FIT_CURRENT, parameters)
+    found = []
+    for sign in (-1, 1):
+        for fit_sign in (-1, 1):
+            code = WINDOW_S * (conversion.pulses + 1) / (conversion.elapsed + sign * half)
+            fit_code = WINDOW_S * (fit.pulses + 1) / (fit.elapsed + fit_sign * half)
+            found.append(code / (fit_code * current / FIT_CURRENT) - 1)
+    return max(found, key=abs)
+
+
+def describe(parameters):
+    """Derived figures in the units that the benches print."""
+    return {"packet_fc": 1e15 * parameters.packet,
+            "swing_mv": 1e3 * (parameters.v_trip + parameters.comp_offset - parameters.v_start),
+            "handover_ns": 1e9 * parameters.handover,
+            "dead_time_ns": 1e9 * parameters.dead_time,
+            "residue_pct": 100 * parameters.residue / parameters.packet,
+            "leakage_pa": 1e12 * parameters.leakage}
+
+
 # error breakdown
 
 TERMS = {
     "dead time": {"t_d": 0.0, "t_p": 0.0, "c_out": 0.0},
-    "residue": {"residue": 0.0},
+    "residue": {"residue": 0.0, "residue_slope": 0.0},
     "leakage": {"leakage": 0.0},
     "finite gain": {"a0": math.inf},
     "comparator offset": {"comp_offset": 0.0},
+    "ota offset": {"ota_offset": 0.0},
+    "switch injection": {"injection": 0.0},
 }
 
 
@@ -209,8 +255,7 @@ def noise_sigma(parameters, current):
     if prediction.no_pulse:
         return 0.0
     jitter = parameters.noise * parameters.cf / (current + parameters.leakage)
-    elapsed = WINDOW_S * (prediction.pulses + 1) / prediction.exact_code
-    return math.sqrt(prediction.pulses + 1) * jitter / elapsed
+    return math.sqrt(prediction.pulses + 1) * jitter / prediction.elapsed
 
 
 def report(parameters, currents):

@@ -1,0 +1,41 @@
+channel at 10 nA with its control logic
+.include ../../cells/channel.spice
+.include ../frontend.spice
+.include ../control.spice
+
+vdd_a vdda_a 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+xref vref vth references
+
+* clock, reset and start
+vclk clk_source 0 pulse(0 {vdd} 24n 2n 2n 23n 50n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rrst rst_source rst_n 50
+vstart start_source 0 pwl(0 0 1.5u 0 1.502u {vdd})
+rstart start_source start 50
+
+xdet_a in_a vref detector iph=10n
+xibias_a vdda_a ibias_a bias_source
+xch_a vdda_a 0 in_a vref vth ibias_a frc_a pulse_a channel
+
+* the other two logic channels see no pulse
+cpulse_a pulse_a 0 20f
+vpulse_b pulse_b 0 0
+vpulse_c pulse_c 0 0
+
+xlogic vdd_logic clk rst_n start pulse_a pulse_b pulse_c frc_a frc_b frc_c
++ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c
++ count_pulses_a count_pulses_b count_pulses_c count_cycles_a count_cycles_b count_cycles_c control3
+
+.save v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(count_pulses_a) v(count_cycles_a)
+.tran 1n 16u 0 2n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata channel.dat v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(count_pulses_a) v(count_cycles_a)
+quit
+.endc
+.end

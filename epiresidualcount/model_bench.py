@@ -1,0 +1,210 @@
+"""Model bench: block runs give the model's parameters at one corner, and the
+channel's transistors at 2, 5, 10 and 20 nA are compared with its prediction.
+
+It runs as a sign-off command.  Every deck gets the corner's header and the
+cells' netlist in place of its own cell includes, and runs at nominal.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from epiresidualcount import fusion, model
+
+ROOT = Path.cwd()
+CELL_FILES = {"bias.spice", "ota.spice", "core.spice", "comparator.spice", "shaper.spice"}
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+WORKERS = 2
+
+# deck and the figures that it must print
+BLOCK_RUNS = {
+    "delay": ("benches/delay.sp", ["delay_ns", "tp_ns"]),
+    "offset": ("benches/offset.sp", ["offset_mv"]),
+    "cout": ("benches/cout.sp", ["c_out_0v6_ff"]),
+    "packet": ("benches/model/packet.sp", ["v_ref", "v_th", "v_reset", "ota_offset_mv", "v_start"]),
+    "residue": ("benches/model/residue.sp", ["tp_forced_ns", "interval1_5n_ns", "interval2_5n_ns",
+                                             "interval1_20n_ns", "interval2_20n_ns"]),
+    "ota_gain": ("benches/model/ota_gain.sp", ["gm_us", "a0", "c_f_ff", "c_in_ff", "leakage_pa"]),
+    "noise": ("benches/model/noise.sp", ["noise_uv"]),
+}
+
+# channel decks and the photocurrent of each logic channel
+CHANNEL_RUNS = {
+    "channel": ("benches/channel.sp", {"a": 2e-9, "b": 5e-9, "c": 20e-9}),
+    "channel_10n": ("benches/model/channel_10n.sp", {"a": 10e-9}),
+}
+COMPARED = (2e-9, 5e-9, 10e-9, 20e-9)
+STRETCH = 0.5e-9
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    """A run that gives no figure."""
+
+
+# decks
+
+def kit_cell(name):
+    text = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{KIT_CELLS} has no {name}")
+    return match.group(0)
+
+
+def inline(path, lines):
+    """The deck's lines with its includes inlined, leaving out the cells that the netlist holds."""
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = (path.parent / words[1]).resolve()
+            if target.name in CELL_FILES and target.parent.name == "cells":
+                continue
+            if not target.is_file():
+                raise BenchError(f"{path} includes {words[1]}, which is missing")
+            inline(target, lines)
+        elif words[:2] == [".param", "mc_mm_switch=1"]:
+            continue
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def prepare(deck, folder):
+    path = ROOT / deck
+    if not path.is_file():
+        raise BenchError(f"{deck} is missing")
+    body = inline(path, [])
+    title, body = body[0], body[1:]
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    for name in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", "\n".join(body)))):
+        lines.append(kit_cell(name))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines + body) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+def simulate(name, deck, folder, wanted):
+    prepare(deck, folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b|failed", line, re.I) and "gmin" not in line.lower():
+            raise BenchError(f"{name}: {line.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [figure for figure in wanted if figure not in figures or not math.isfinite(figures[figure])]
+    if missing:
+        raise BenchError(f"{name} printed no {', '.join(missing)}")
+    return figures
+
+
+# parameters
+
+def parameters(blocks):
+    """Model parameters in SI units from the block runs' figures."""
+    delay, offset, packet, residue, gain = (blocks[name] for name in ("delay", "offset", "packet", "residue", "ota_gain"))
+    cf = 1e-15 * gain["c_f_ff"]
+    comp_offset = 1e-3 * offset["offset_mv"]
+    residues = {}
+    for label, current in (("5n", 5e-9), ("20n", 20e-9)):
+        residues[current] = current * 1e-9 * (residue[f"interval2_{label}_ns"] - residue[f"interval1_{label}_ns"])
+    return model.parameters_from({
+        "cf": cf,
+        "c_in": 1e-15 * gain["c_in_ff"],
+        "c_out": 1e-15 * blocks["cout"]["c_out_0v6_ff"],
+        "gm": 1e-6 * gain["gm_us"],
+        "a0": gain["a0"],
+        "v_trip": packet["v_th"],
+        "comp_offset": comp_offset,
+        "v_ref": packet["v_ref"],
+        "ota_offset": 1e-3 * packet["ota_offset_mv"],
+        "injection": packet["v_start"] - packet["v_reset"],
+        # the delay bench times from out crossing vth on the 20 nA ramp
+        "t_d": 1e-9 * delay["delay_ns"] - comp_offset * cf / 20e-9,
+        "t_p": 1e-9 * delay["tp_ns"],
+        "t_p_forced": 1e-9 * residue["tp_forced_ns"],
+        "residue": residues[5e-9],
+        "residue_slope": (residues[20e-9] - residues[5e-9]) / 15e-9,
+        "leakage": 1e-12 * gain["leakage_pa"],
+        "noise": 1e-6 * blocks["noise"]["noise_uv"],
+    }, "block runs")
+
+
+# channel
+
+def channel_codes(name, folder, currents):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = fusion.read_table(folder / fusion.TABLE)
+    codes = {}
+    for suffix, current in currents.items():
+        conversion = fusion.read_conversion(table, suffix, current, vdd)
+        codes[current] = (conversion.code, conversion.true_code)
+    return codes
+
+
+def run(directory):
+    jobs = {name: (deck, wanted) for name, (deck, wanted) in BLOCK_RUNS.items()}
+    jobs.update({name: (deck, []) for name, (deck, _) in CHANNEL_RUNS.items()})
+    order = sorted(jobs, key=lambda name: name not in CHANNEL_RUNS)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(simulate, name, jobs[name][0], directory / name, jobs[name][1]) for name in order}
+        results = {name: future.result() for name, future in futures.items()}
+
+    blocks = {name: results[name] for name in BLOCK_RUNS}
+    fitted = parameters(blocks)
+    measured = {}
+    for name, (_, currents) in CHANNEL_RUNS.items():
+        measured.update(channel_codes(name, directory / name, currents))
+    return fitted, measured
+
+
+def figures(fitted, measured):
+    lines = [f"{key} = {value:.6g}" for key, value in model.describe(fitted).items()]
+    differences = []
+    for current in COMPARED:
+        label = f"{1e9 * current:g}n"
+        prediction = model.predict(current, fitted)
+        code, true_code = measured[current]
+        difference = 100 * (prediction.code / code - 1)
+        differences.append(difference)
+        lines += [f"code_{label} = {code:.6g}", f"model_code_{label} = {prediction.code:.6g}",
+                  f"agree_{label}_pct = {difference:.4g}",
+                  f"agree_{label}_exact_pct = {100 * (prediction.exact_code / true_code - 1):.4g}"]
+    lines.append(f"agree_max_pct = {max(abs(difference) for difference in differences):.4g}")
+    lines.append(f"err_05n_pct = {100 * model.worst_line_error(fitted, STRETCH):.4g}")
+    lines.append(f"noise_20n_pct = {100 * model.noise_sigma(fitted, 20e-9):.4g}")
+    for current in (STRETCH, *COMPARED):
+        for term, share in model.breakdown(fitted, current).items():
+            lines.append(f"# {1e9 * current:g} nA, {term}: {share:+.3f}%")
+    return lines
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            print(f"error: {name} is not set", file=sys.stderr)
+            return 2
+    try:
+        fitted, measured = run(Path(os.environ["SIGNOFF_DIR"]))
+        lines = figures(fitted, measured)
+    except (BenchError, fusion.RunError, model.ParameterError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
