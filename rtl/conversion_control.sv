@@ -17,25 +17,6 @@ module conversion_control (
 
     typedef enum logic [1:0] {IDLE, WINDOW, RESIDUAL} state_t;
 
-    // pulse domain gray counter
-    // rst_n reaches these flops directly. Its release is safe because frc
-    // holds pulse high through reset and idle, so no pulse edge is near it.
-    logic [2:0] pulse_binary;
-    logic [2:0] pulse_gray;
-    logic [2:0] pulse_next;
-
-    assign pulse_next = pulse_binary + 3'd1;
-
-    always_ff @(posedge pulse or negedge rst_n) begin
-        if (!rst_n) begin
-            pulse_binary <= '0;
-            pulse_gray <= '0;
-        end else begin
-            pulse_binary <= pulse_next;
-            pulse_gray <= pulse_next ^ (pulse_next >> 1);
-        end
-    end
-
     // reset release synchroniser
     logic [1:0] reset_pipe;
     logic       reset_n;
@@ -48,6 +29,26 @@ module conversion_control (
     end
 
     assign reset_n = reset_pipe[1];
+
+    // pulse domain gray counter
+    // These flops take the synchronised reset, so the first clock edge clears
+    // them even when rst_n is low from time zero with no edge on it. The reset
+    // ends while frc still holds pulse high, so no pulse edge is near it.
+    logic [2:0] pulse_binary;
+    logic [2:0] pulse_gray;
+    logic [2:0] pulse_next;
+
+    assign pulse_next = pulse_binary + 3'd1;
+
+    always_ff @(posedge pulse or negedge reset_n) begin
+        if (!reset_n) begin
+            pulse_binary <= '0;
+            pulse_gray <= '0;
+        end else begin
+            pulse_binary <= pulse_next;
+            pulse_gray <= pulse_next ^ (pulse_next >> 1);
+        end
+    end
 
     // gray and start synchronisers
     logic [2:0] gray_meta;
