@@ -4,13 +4,20 @@ PYTHON := build/venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CORE_CELLS := cells/core.spice cells/comparator.spice cells/shaper.spice
 
-.PHONY: cosim channel gds picture core crossings stepfit test pytest clean
+.PHONY: cosim channel logic reset gds picture core crossings stepfit test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
 
 channel: cosim
 	signoff sim signoff/channel.toml channel --corner tt
+
+# the logic testbench and the reset test build from source in their run folders
+logic:
+	signoff sim signoff/channel.toml logic --corner tt
+
+reset:
+	signoff sim signoff/channel.toml reset --corner tt
 
 gds: build/gds/core.gds
 
