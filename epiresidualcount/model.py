@@ -92,33 +92,64 @@ NOMINAL = Parameters(cf=50e-15, c_in=11.2e-12, c_out=36e-15, gm=1.3e-3, a0=3000.
                      residue=0.0, leakage=0.0)
 
 
+# name and scale of each parameter as the model bench prints it
+PRINTED = {
+    "cf": ("cf_ff", 1e-15),
+    "c_in": ("c_in_pf", 1e-12),
+    "c_out": ("c_out_ff", 1e-15),
+    "gm": ("gm_us", 1e-6),
+    "a0": ("a0", 1.0),
+    "v_trip": ("v_trip_v", 1.0),
+    "comp_offset": ("comp_offset_mv", 1e-3),
+    "v_ref": ("v_ref_v", 1.0),
+    "ota_offset": ("ota_offset_mv", 1e-3),
+    "injection": ("injection_mv", 1e-3),
+    "t_d": ("t_d_ns", 1e-9),
+    "t_p": ("t_p_ns", 1e-9),
+    "residue": ("residue_fc", 1e-15),
+    "leakage": ("leakage_pa", 1e-12),
+    "residue_slope": ("residue_slope_fc_per_na", 1e-6),
+    "t_p_forced": ("t_p_forced_ns", 1e-9),
+    "noise": ("noise_uv", 1e-6),
+    "frc_delay": ("frc_delay_ns", 1e-9),
+}
+
+
+def printed(parameters):
+    return {label: getattr(parameters, name) / scale for name, (label, scale) in PRINTED.items()
+            if getattr(parameters, name) is not None}
+
+
+def from_printed(figures, source="figures"):
+    """Parameters from the figures that the model bench prints, other figures ignored."""
+    values = {name: figures[label] * scale for name, (label, scale) in PRINTED.items() if label in figures}
+    return parameters_from(values, source)
+
+
 def read_parameters(path):
-    """Parameters from lines of "name = value" in SI units, as the block runs print them."""
+    """Parameters from a log of "name = value" lines in the printed units."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path} is missing")
-    values = {}
+    labels = {label for label, _ in PRINTED.values()}
+    figures = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
         name, equals, text = line.partition("=")
+        if not equals or name.strip() not in labels:
+            continue
         try:
             value = float(text)
         except ValueError:
             raise ParameterError(f"{path} line {number} is not a number: {line.strip()}") from None
-        if not equals or not math.isfinite(value):
-            raise ParameterError(f"{path} line {number} is not a number: {line.strip()}")
-        values[name.strip()] = value
-    return parameters_from(values, str(path))
+        if not math.isfinite(value):
+            raise ParameterError(f"{path} line {number} is not finite: {line.strip()}")
+        figures[name.strip()] = value
+    return from_printed(figures, str(path))
 
 
 def parameters_from(values, source="parameters"):
-    known = {field.name for field in fields(Parameters)}
     required = {field.name for field in fields(Parameters) if field.default is MISSING}
-    unknown = sorted(set(values) - known)
     missing = sorted(required - set(values))
-    if unknown:
-        raise ParameterError(f"{source} names unknown parameters: {', '.join(unknown)}")
     if missing:
         raise ParameterError(f"{source} lacks {', '.join(missing)}")
     result = Parameters(**values)
@@ -212,8 +243,7 @@ def describe(parameters):
             "swing_mv": 1e3 * (parameters.v_trip + parameters.comp_offset - parameters.v_start),
             "handover_ns": 1e9 * parameters.handover,
             "dead_time_ns": 1e9 * parameters.dead_time,
-            "residue_pct": 100 * parameters.residue / parameters.packet,
-            "leakage_pa": 1e12 * parameters.leakage}
+            "residue_pct": 100 * parameters.residue / parameters.packet}
 
 
 # error breakdown
@@ -259,23 +289,21 @@ def noise_sigma(parameters, current):
 
 
 def report(parameters, currents):
-    lines = [f"packet_fc = {1e15 * parameters.packet:.6g}",
-             f"handover_ns = {1e9 * parameters.handover:.6g}",
-             f"dead_time_ns = {1e9 * parameters.dead_time:.6g}"]
+    lines = [f"{name} = {value:.6g}" for name, value in describe(parameters).items()]
     for current in currents:
         prediction = predict(current, parameters)
-        label = f"{1e9 * current:g}".replace(".", "p")
-        lines.append(f"model_pulses_{label}n = {prediction.pulses}")
-        lines.append(f"model_cycles_{label}n = {prediction.cycles}")
-        lines.append(f"model_code_{label}n = {prediction.code:.6g}")
+        lines.append(f"{1e9 * current:g} nA: N = {prediction.pulses}, n = {prediction.cycles}, "
+                     f"code {prediction.code:.5g}, exact {prediction.exact_code:.5g}, "
+                     f"line error {100 * worst_line_error(parameters, current):+.3f}% at worst")
         for term, share in breakdown(parameters, current).items():
-            lines.append(f"# {1e9 * current:g} nA {term}: {share:+.3f}%")
+            lines.append(f"    {term}: {share:+.3f}%")
+        lines.append(f"    comparator noise, sigma: {100 * noise_sigma(parameters, current):.4f}% (estimate)")
     return lines
 
 
 def main(argv):
     if len(argv) < 2:
-        print("usage: python3 -m epiresidualcount.model PARAMETERS CURRENT_NA...", file=sys.stderr)
+        print("usage: python3 -m epiresidualcount.model MODEL_LOG CURRENT_NA...", file=sys.stderr)
         return 2
     try:
         parameters = read_parameters(argv[0])

@@ -150,7 +150,7 @@ def channel_codes(name, folder, currents):
     codes = {}
     for suffix, current in currents.items():
         conversion = fusion.read_conversion(table, suffix, current, vdd)
-        codes[current] = (conversion.code, conversion.true_code)
+        codes[current] = (conversion.code, conversion.true_code, conversion.pulses)
     return codes
 
 
@@ -171,15 +171,17 @@ def run(directory):
 
 
 def figures(fitted, measured):
-    lines = [f"{key} = {value:.6g}" for key, value in model.describe(fitted).items()]
+    lines = [f"{key} = {value:.6g}" for key, value in model.printed(fitted).items()]
+    lines += [f"{key} = {value:.6g}" for key, value in model.describe(fitted).items()]
     differences = []
     for current in COMPARED:
         label = f"{1e9 * current:g}n"
         prediction = model.predict(current, fitted)
-        code, true_code = measured[current]
+        code, true_code, pulses = measured[current]
         difference = 100 * (prediction.code / code - 1)
         differences.append(difference)
         lines += [f"code_{label} = {code:.6g}", f"model_code_{label} = {prediction.code:.6g}",
+                  f"pulses_{label} = {pulses}", f"model_pulses_{label} = {prediction.pulses}",
                   f"agree_{label}_pct = {difference:.4g}",
                   f"agree_{label}_exact_pct = {100 * (prediction.exact_code / true_code - 1):.4g}"]
     lines.append(f"agree_max_pct = {max(abs(difference) for difference in differences):.4g}")

@@ -70,16 +70,16 @@ def test_worst_line_error_takes_the_largest_magnitude():
     assert high > 0
 
 
-def test_parameter_file_reads_back(tmp_path):
-    path = tmp_path / "parameters.txt"
-    path.write_text("".join(f"{name} = {getattr(model.NOMINAL, name)!r}\n" for name in
-                            ("cf", "c_in", "c_out", "gm", "a0", "v_trip", "comp_offset", "v_ref", "ota_offset",
-                             "injection", "t_d", "t_p", "residue", "leakage")))
-    assert model.read_parameters(path) == model.NOMINAL
+def test_printed_parameters_read_back(tmp_path):
+    path = tmp_path / "command.log"
+    lines = [f"{name} = {value!r}" for name, value in model.printed(model.NOMINAL).items()]
+    path.write_text("code_2n = 0.58\n" + "\n".join(lines) + "\nagree_max_pct = 0.1\n")
+    read = model.read_parameters(path)
+    assert read == model.NOMINAL
 
 
-@pytest.mark.parametrize("case", ["model_missing_gm.txt", "model_garbled_cf.txt", "model_unknown_name.txt",
-                                  "model_negative_gm.txt", "absent.txt"])
+@pytest.mark.parametrize("case", ["model_missing_gm.txt", "model_garbled_cf.txt", "model_negative_gm.txt",
+                                  "absent.txt"])
 def test_bad_parameter_file_fails(case):
     with pytest.raises(model.ParameterError):
         model.read_parameters(CASES / case)
