@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CORE_CELLS := cells/core.spice cells/comparator.spice cells/shaper.spice
 
-.PHONY: cosim channel gds picture core crossings stepfit test pytest clean
+.PHONY: cosim channel gds picture core crossings stepfit flow test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
@@ -44,6 +44,10 @@ stepfit: cosim build/gds/core.gds
 	signoff sim signoff/channel.toml channel_mc --corner tt
 	python3 -m epiresidualcount.stepfit build/signoff/channel.sim.channel_mc/spec/channel_mc \
 	    build/signoff/channel.sim.ota_step/spec/ota_step
+
+# OpenROAD flow of the control logic
+flow:
+	bash flow/run.sh build/flow
 
 # both configurations run whole, and either one failing fails the target
 test: pytest cosim build/gds/core.gds
