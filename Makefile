@@ -4,13 +4,16 @@ PYTHON := build/venv/bin/python
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 CORE_CELLS := cells/core.spice cells/comparator.spice cells/shaper.spice
 
-.PHONY: cosim channel logic reset gds picture core crossings stepfit flow test pytest clean
+.PHONY: cosim channel model logic reset gds picture core crossings stepfit flow datasheet linearity test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
 
 channel: cosim
 	signoff sim signoff/channel.toml channel --corner tt
+
+model: cosim build/gds/core.gds
+	signoff sim signoff/channel.toml model --corner tt
 
 # the logic testbench and the reset test build from source in their run folders
 logic:
@@ -55,6 +58,23 @@ stepfit: cosim build/gds/core.gds
 # OpenROAD flow of the control logic
 flow:
 	bash flow/run.sh build/flow
+
+# The datasheet's curves and the model's linearity come from a whole sign-off
+# run's spec folder, whose model bench left the parameters of each corner. The
+# plot names the run, so RUN must say which one it was.
+SPEC ?= build/signoff/channel/spec
+
+datasheet: build/venv/.plots
+	@test -n "$(RUN)" || { echo "error: name the run, as in make datasheet RUN='CI run of abc1234'"; exit 1; }
+	$(PYTHON) -m epiresidualcount.datasheet plot $(SPEC) doc "$(RUN)"
+	$(PYTHON) -m epiresidualcount.datasheet table $(SPEC)
+
+linearity: $(PYTHON)
+	$(PYTHON) -m epiresidualcount.datasheet linearity $(SPEC)
+
+build/venv/.plots: $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
 
 # both configurations run whole, and either one failing fails the target
 test: pytest cosim build/gds/core.gds
