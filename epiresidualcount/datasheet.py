@@ -67,34 +67,38 @@ def plot(runs, folder, run_name):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    currents = sweep(0.5e-9, 20e-9, 120)
+    currents = sweep(0.5e-9, 20e-9, 200)
+    nano = [1e9 * current for current in currents]
     figure, (codes, errors) = pyplot.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner, (parameters, figures) in runs.items():
         colour = COLOURS[corner]
         predictions = [model.predict(current, parameters) for current in currents]
-        nano = [1e9 * current for current in currents]
         codes.plot(nano, [prediction.code for prediction in predictions], color=colour, label=f"fused, {corner}")
         codes.plot(nano, [prediction.pulses for prediction in predictions], color=colour, linestyle=":",
                    label=f"pulse only, {corner}")
-        errors.plot(nano, [100 * model.line_error(parameters, current, exact=False) for current in currents],
-                    color=colour, label=corner)
+        errors.plot(nano, [100 * model.line_error(parameters, current) for current in currents], color=colour,
+                    label=corner)
 
         points = transistor_points(figures)
         fit = next(code for current, code, _ in points if current == FIT_CURRENT)
-        codes.plot([1e9 * p[0] for p in points], [p[1] for p in points], "o", color=colour, markersize=5)
-        codes.plot([1e9 * p[0] for p in points], [max(p[2], 0.05) for p in points], "s", color=colour,
-                   markersize=4, fillstyle="none")
-        errors.plot([1e9 * p[0] for p in points], [100 * (p[1] / (fit * p[0] / FIT_CURRENT) - 1) for p in points],
+        point_nano = [1e9 * current for current, _, _ in points]
+        codes.plot(point_nano, [code for _, code, _ in points], "o", color=colour, markersize=5)
+        codes.plot(point_nano, [pulses for _, _, pulses in points], "s", color=colour, markersize=5,
+                   fillstyle="none")
+        errors.plot(point_nano, [100 * (code / (fit * current / FIT_CURRENT) - 1) for current, code, _ in points],
                     "o", color=colour, markersize=5)
 
-    codes.set(xscale="log", yscale="log", xlabel="photocurrent (nA)", ylabel="code (packets per 10 us)",
-              title="transfer, model lines, transistor points")
+    codes.set(xlim=(0, 20.5), ylim=(0, None), xlabel="photocurrent (nA)", ylabel="code (packets per 10 us)",
+              title="fused and pulse-only transfer")
     codes.legend(fontsize=6, ncol=2)
     errors.axhspan(-2, 2, color="0.92")
+    for limit in (-3, 3):
+        errors.axhline(limit, color="0.6", linestyle="--", linewidth=0.8)
     errors.set(xscale="log", ylim=(-4, 4), xlabel="photocurrent (nA)", ylabel="fused code from the line (%)",
                title="error against the 5 nA line")
     errors.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"run {run_name}; points are the extracted core in the channel", fontsize=6)
+    figure.text(0.01, 0.01, f"{run_name}. Lines: model with exact timing (right) and as the logic rounds it (left). "
+                "Points: transistors with the extracted core, as the logic rounds them.", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     Path(folder).mkdir(parents=True, exist_ok=True)
     figure.savefig(Path(folder) / "transfer.png")

@@ -55,6 +55,10 @@ class Parameters:
     t_p_forced: float = None     # forced reset from frc falling to the switch opening, s
     noise: float = 0.0           # comparator input noise, V rms
     frc_delay: float = 0.0       # clock edge to frc at the switch, s
+    t_boost: float = 0.0         # boost from the switch closing, s
+    comp_offset_sigma: float = 0.0   # V
+    ota_offset_sigma: float = 0.0    # V
+    boost_step_sigma: float = 0.0    # OTA offset change from boost to static bias, V
 
     @property
     def v_start(self):
@@ -112,6 +116,10 @@ PRINTED = {
     "t_p_forced": ("t_p_forced_ns", 1e-9),
     "noise": ("noise_uv", 1e-6),
     "frc_delay": ("frc_delay_ns", 1e-9),
+    "t_boost": ("t_boost_ns", 1e-9),
+    "comp_offset_sigma": ("comp_offset_sigma_mv", 1e-3),
+    "ota_offset_sigma": ("ota_offset_sigma_mv", 1e-3),
+    "boost_step_sigma": ("boost_step_sigma_uv", 1e-6),
 }
 
 
@@ -274,6 +282,26 @@ def breakdown(parameters, current):
     return shares
 
 
+def mismatch_sigmas(parameters, current):
+    """Code sigma of each mismatch term as a share of the code, and their root sum of squares.
+
+    The offsets move the swing.  A boost step is left on the input, decayed by
+    the static loop over the time from boost end to the switch opening, and
+    lengthens every period but the first as a residue does.
+    """
+    settle = math.exp(-(parameters.t_p - parameters.t_boost) * parameters.gm / parameters.c_in)
+    moved = {
+        "comparator offset": replace(parameters, comp_offset=parameters.comp_offset + parameters.comp_offset_sigma),
+        "ota offset": replace(parameters, ota_offset=parameters.ota_offset + parameters.ota_offset_sigma),
+        "boost step": replace(parameters, residue=parameters.residue
+                              + parameters.c_in * parameters.boost_step_sigma * settle),
+    }
+    code = predict(current, parameters).exact_code
+    shares = {term: abs(predict(current, changed).exact_code / code - 1) for term, changed in moved.items()}
+    shares["all"] = math.sqrt(sum(share ** 2 for share in shares.values()))
+    return shares
+
+
 def noise_sigma(parameters, current):
     """Code sigma from comparator noise, as a share of the code.
 
@@ -297,6 +325,8 @@ def report(parameters, currents):
                      f"line error {100 * worst_line_error(parameters, current):+.3f}% at worst")
         for term, share in breakdown(parameters, current).items():
             lines.append(f"    {term}: {share:+.3f}%")
+        for term, share in mismatch_sigmas(parameters, current).items():
+            lines.append(f"    {term}, sigma: {100 * share:.3f}%")
         lines.append(f"    comparator noise, sigma: {100 * noise_sigma(parameters, current):.4f}% (estimate)")
     return lines
 

@@ -22,7 +22,7 @@ WORKERS = 2
 
 # deck and the figures that it must print
 BLOCK_RUNS = {
-    "delay": ("benches/delay.sp", ["delay_ns", "tp_ns"]),
+    "delay": ("benches/delay.sp", ["delay_ns", "tp_ns", "boost_ns"]),
     "offset": ("benches/offset.sp", ["offset_mv"]),
     "cout": ("benches/cout.sp", ["c_out_0v6_ff"]),
     "packet": ("benches/model/packet.sp", ["v_ref", "v_th", "v_reset", "ota_offset_mv", "v_start"]),
@@ -31,6 +31,14 @@ BLOCK_RUNS = {
     "ota_gain": ("benches/model/ota_gain.sp", ["gm_us", "a0", "c_f_ff", "c_in_ff", "leakage_pa"]),
     "noise": ("benches/model/noise.sp", ["noise_uv"]),
 }
+
+# Offsets and the boost step are drawn over a few fixed seeds, the way the
+# sign-off draws its samples, only for the model's sigma terms.
+MISMATCH_RUNS = {
+    "offset": ("benches/offset.sp", ["offset_mv"]),
+    "ota_step": ("benches/ota_step.sp", ["vos_off_mv", "step_uv"]),
+}
+SEEDS = range(1, 21)
 
 # channel decks and the photocurrent of each logic channel
 CHANNEL_RUNS = {
@@ -74,22 +82,36 @@ def inline(path, lines):
     return lines
 
 
-def prepare(deck, folder):
+def header(folder, seed):
+    """The corner's header, or its copy with mismatch on and the seed of a sample."""
+    if seed is None:
+        return os.environ["SIGNOFF_HEADER"]
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text, switched = re.subn(r"(?im)^\.param mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, seeded = re.subn(r"(?im)^(\.option.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    if switched != 1 or seeded != 1:
+        raise BenchError("the corner's header has no mismatch switch or seed to set")
+    path = folder / "header.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def prepare(deck, folder, seed=None):
     path = ROOT / deck
     if not path.is_file():
         raise BenchError(f"{deck} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
     body = inline(path, [])
     title, body = body[0], body[1:]
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines = [title, f".include {header(folder, seed)}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     for name in sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", "\n".join(body)))):
         lines.append(kit_cell(name))
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(lines + body) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
-def simulate(name, deck, folder, wanted):
-    prepare(deck, folder)
+def simulate(name, deck, folder, wanted, seed=None):
+    prepare(deck, folder, seed)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True)
@@ -112,7 +134,12 @@ def simulate(name, deck, folder, wanted):
 
 # parameters
 
-def parameters(blocks):
+def sigma(values):
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def parameters(blocks, samples):
     """Model parameters in SI units from the block runs' figures."""
     delay, offset, packet, residue, gain = (blocks[name] for name in ("delay", "offset", "packet", "residue", "ota_gain"))
     cf = 1e-15 * gain["c_f_ff"]
@@ -139,6 +166,10 @@ def parameters(blocks):
         "residue_slope": (residues[20e-9] - residues[5e-9]) / 15e-9,
         "leakage": 1e-12 * gain["leakage_pa"],
         "noise": 1e-6 * blocks["noise"]["noise_uv"],
+        "t_boost": 1e-9 * delay["boost_ns"],
+        "comp_offset_sigma": 1e-3 * sigma([run["offset_mv"] for run in samples["offset"]]),
+        "ota_offset_sigma": 1e-3 * sigma([run["vos_off_mv"] for run in samples["ota_step"]]),
+        "boost_step_sigma": 1e-6 * sigma([run["step_uv"] for run in samples["ota_step"]]),
     }, "block runs")
 
 
@@ -155,15 +186,18 @@ def channel_codes(name, folder, currents):
 
 
 def run(directory):
-    jobs = {name: (deck, wanted) for name, (deck, wanted) in BLOCK_RUNS.items()}
-    jobs.update({name: (deck, []) for name, (deck, _) in CHANNEL_RUNS.items()})
-    order = sorted(jobs, key=lambda name: name not in CHANNEL_RUNS)
+    jobs = {name: (deck, [], None) for name, (deck, _) in CHANNEL_RUNS.items()}
+    jobs.update({name: (deck, wanted, None) for name, (deck, wanted) in BLOCK_RUNS.items()})
+    for name, (deck, wanted) in MISMATCH_RUNS.items():
+        jobs.update({f"{name}_seed_{seed}": (deck, wanted, seed) for seed in SEEDS})
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {name: pool.submit(simulate, name, jobs[name][0], directory / name, jobs[name][1]) for name in order}
+        futures = {name: pool.submit(simulate, name, deck, directory / name, wanted, seed)
+                   for name, (deck, wanted, seed) in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
     blocks = {name: results[name] for name in BLOCK_RUNS}
-    fitted = parameters(blocks)
+    samples = {name: [results[f"{name}_seed_{seed}"] for seed in SEEDS] for name in MISMATCH_RUNS}
+    fitted = parameters(blocks, samples)
     measured = {}
     for name, (_, currents) in CHANNEL_RUNS.items():
         measured.update(channel_codes(name, directory / name, currents))
@@ -187,9 +221,12 @@ def figures(fitted, measured):
     lines.append(f"agree_max_pct = {max(abs(difference) for difference in differences):.4g}")
     lines.append(f"err_05n_pct = {100 * model.worst_line_error(fitted, STRETCH):.4g}")
     lines.append(f"noise_20n_pct = {100 * model.noise_sigma(fitted, 20e-9):.4g}")
+    lines.append(f"mismatch_20n_pct = {100 * model.mismatch_sigmas(fitted, 20e-9)['all']:.4g}")
     for current in (STRETCH, *COMPARED):
         for term, share in model.breakdown(fitted, current).items():
             lines.append(f"# {1e9 * current:g} nA, {term}: {share:+.3f}%")
+        for term, share in model.mismatch_sigmas(fitted, current).items():
+            lines.append(f"# {1e9 * current:g} nA, {term}, sigma: {100 * share:.3f}%")
     return lines
 
 
