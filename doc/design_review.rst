@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. The table keeps every finding, its fix and the test or run that covers it. "Not covered yet" means that the covering test is part of work that is still listed in ``signoff/pending``.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. The table keeps every finding, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - At ff_hot the low cap corner gives Q0 = 25.6 fC, gm falls and T_x grows, so a 30 ns reset puts the 20 nA error near -3.3%.
      - serious
      - The budget is kept per corner. t_p is about 25 ns from MIM delay capacitors, so that it tracks Cf, t_d is held near 5 ns and the comparator input load near 25 fF.
-     - fused_20n and fused_2n at every corner with the core extracted, and ``dead_ns`` printed by every channel run. The model's printed breakdown of T_d is not covered yet.
+     - fused_20n and fused_2n at every corner with the core extracted, ``dead_ns`` printed by every channel run, and the model bench's ``t_d_ns``, ``t_p_ns``, ``handover_ns`` and error breakdown at every corner.
    * - R3
      - With the comparator's PMOS inputs in series with its NMOS inputs, a 1.2 V trip point at 1.71 V leaves the PMOS below threshold at ss_cold, and the branch starves.
      - serious
@@ -31,17 +31,17 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - The offset budget applied the per-device mismatch coefficient once for a pair, and the sizes it implied load the integrator output with about 93 fF, which breaks the 20 nA row.
      - serious
      - Offset and output load are sized together, with both comparator pairs conducting.
-     - comp_offset_sigma and cout_max on the extracted core. The model's printed C_o and T_x are not covered yet.
+     - comp_offset_sigma and cout_max on the extracted core, and the model bench's ``c_out_ff`` and ``handover_ns`` at every corner.
    * - R5
      - frc rising at the end of a conversion makes one pulse. A start on the next cycle raises INT before that edge has passed the synchroniser, and N gains one.
      - serious
      - A start is taken only after frc has been high for four cycles.
-     - Not covered yet: the logic testbench with back-to-back starts and a channel run with two conversions are pending.
+     - logic_failures, whose testbench starts conversions from two cycles before done to eight cycles after it and raises pulse with every rise of frc, and the planted fault ``start_before_frc_high.patch``, which it catches. No channel run has two conversions.
    * - R6
      - Boost through a second tail and sink pair leaves an offset step of about 0.27 mV when it ends, which alone gives 1.7% code sigma at 20 nA.
      - serious
      - Boost raises the current of the same tail and sink devices through their local mirror diodes.
-     - code_sigma_20n on the channel schematic. The model's printed boost step is not covered yet.
+     - code_sigma_20n with the core extracted, and the model bench's ``boost_step_sigma_uv`` and its code sigma.
    * - R7
      - With frc holding the latch set, the clear chain has run for microseconds when frc falls, so a forced reset ends after one gate delay.
      - minor
@@ -51,7 +51,7 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - Verilator fires no edge at time zero, so frc stays low until the first clock edge while rst_n is low, and the operating point has the switch open.
      - minor
      - frc is asserted asynchronously while rst_n is low, and every bench holds rst_n low for 1 us.
-     - Every channel run. The Icarus reset test is not covered yet.
+     - Every channel run, and logic_reset (the Icarus reset test).
    * - R9
      - The OTA's PMOS input pair at 0.6 V leaves its tail about 0.15 V of VSD at ss_cold.
      - minor

@@ -191,6 +191,37 @@ MIM width and length swapped
 DRC findings while drawing
    KLayout flagged a 25 nm lvtn gap between abutting low-threshold devices, Magic flagged a dummy's gate bar without met1 enclosure and notches between close via landings on narrow tracks. lvtn now reaches the device edges, the bar spans both contacts and close landings are merged.
 
+Model
+-----
+
+Figures from model bench runs at tt with the extracted core. The fixes are in commit f298011.
+
+Model 1.8% below the transistors at every current
+   The first model took the OTA's gain at DC from its output conductance with ``out`` at 0.6 V and gave codes 1.4% to 1.8% below the channel's at 2, 5, 10 and 20 nA. The packet that the transistors imply, 34.25 fC from the first 5 nA and 20 nA intervals of the residue bench, lay 0.6 fC under the model's 34.84 fC, and its finite-gain share (3.1 fC of Cin/A0) was the only term large enough. A sweep of the output conductance showed the cause: it is 0.20 uS at 0.6 V and 0.12 uS to 0.14 uS from 0.9 V to 1.19 V, so the gain is lowest at the bottom of the ramp. The input node moves by the integral of dv/A0, so the bench now takes the mean conductance from 0.6 V to 1.15 V, and every quantized code then agrees exactly, with the exact codes within 0.09%. At 1.2 V the conductance read 70 uS, because the comparator tripped and closed the switch between the two sources, so the sweep stops at 1.15 V.
+
+The comparator noise integral without a band
+   The first noise estimate took the output noise of the comparator's first stage over its gain of 4.6, which reads the kT/C noise of a small node as 466 uV at the input. The estimate now takes the output noise at ``cmp`` over the whole chain's gain at DC (about 1.4e5 at tt, from a second, finer sweep that puts the chain in its linear range), which weights the input noise by the chain's own band. It is about 300 uV rms, so a 20 nA crossing moves by about 0.8 ns and the 20 nA code by about 0.02%. It is an estimate, because ngspice has no periodic noise analysis.
+
+Control logic
+-------------
+
+The pulse counter stayed unknown in the reset test
+   The Gray counter in the pulse domain took ``rst_n`` as its asynchronous clear. In the Icarus reset test ``rst_n`` is low from time zero with no edge, and frc holds ``pulse`` high, so the counter saw neither edge and ``count_pulses`` stayed unknown through the first conversion (16000 unknown bits). The counter now takes the synchronised reset, which falls with ``rst_n`` and is also cleared at the first clock edge, and rises while frc still holds ``pulse`` high, so the function is unchanged (commit d2e2ffd).
+
+A pulse high at the end of a conversion hid the next one in the testbench
+   The first logic testbench kept a natural pulse of the previous conversion high when frc rose, so the next conversion lost its first pulse and four conversions failed. The testbench now ends a conversion's pulse train when frc rises.
+
+Flow of the logic
+-----------------
+
+Figures from runs of ``flow/run.sh`` on commit 7126805.
+
+Port buffers were delay cells
+   The stock flow's port buffering chose ``clkdlybuf4s15_1`` on sky130_fd_sc_hd, which added 0.5 ns to 0.8 ns a port at the slow corner and took the run from about 2 to 3.3 minutes. ``BUFFER_PORTS_ARGS`` now names ``buf_2``.
+
+The hot fast view was not the worst for hold
+   Every hold path of the logic is set by the flip-flops' clock-to-output delay, which is shorter cold at 1.95 V. On one routed layout the cold fast view gave 0.188 ns of hold slack and the hot one 0.207 ns, so the flow signs hold with the cold view.
+
 Misses of the first cut
 -----------------------
 

@@ -27,12 +27,13 @@ is the number of packets per window. At 2 nA the first reset comes after about 1
 | channel | `cells/channel.spice` | bias, ota and core |
 | control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture and the two 16-bit counters |
 | fusion | `epiresidualcount/fusion.py` | fused code and errors against the 5 nA line from a channel run |
+| model | `epiresidualcount/model.py` | behavioural model of the channel: packet, residue, dead time, offsets, noise, the logic's counts and the fused code |
 
 ## Results
 
-The figures below come from the CI run of commit d251fcd on a clean clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner.
+The figures below come from the CI run of commit 6e53ad4 on a clean clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner.
 
-In the netlist column, extracted means that the bench simulates the core as Magic extracts it from `build/gds/core.gds` (capacitance only) with bias and OTA on the schematic, which carries estimated wire loads, and schematic means that the bench contains no core.
+In the netlist column, extracted means that the bench simulates the core as Magic extracts it from `build/gds/core.gds` (capacitance only) with bias and OTA on the schematic, which carries estimated wire loads, and schematic means that the bench contains no core. Model means the model with the parameters that the model bench takes from block runs at the same corner, RTL a simulation of the logic's source, and routed the logic after the OpenROAD flow.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
@@ -55,8 +56,14 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 | input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 65.1 uV | | extracted | open |
 | reset residue at ff_hot (residue_ff, own) | within 0.5% | | -0.21% (ff_hot) | extracted | met |
 | core delay, out ramped through 10 kohm (core_delay, own, `signoff/core.toml`) | 15 ns | 12.6 ns | 14.4 ns (ss_cold) | extracted | met |
+| model against the transistors at 2, 5, 10 and 20 nA (model_agree) | 1% | 0% | 0.25% (ss_cold) | model and extracted | met |
+| fused code at 0.5 nA against the line (fused_05n_model, stretch) | within 3% | +1.28% | +1.43% (ss_cold) | model | printed |
+| logic testbench mismatches, 258 conversions (logic_failures, logic_checks) | 0, at least 200 | 0, 258 | | RTL | met |
+| unknown outputs in the reset test (logic_reset) | 0 | 0 | | RTL | met |
+| routing violations of the logic (flow_drc) | 0 | 0 | | routed | met |
+| setup slack at the slow corner, hold slack at the fast corner, 5% derate (flow_setup, flow_hold) | 0 ns | 29.37 ns, 0.147 ns | | routed | met |
 
-The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The planted faults (Cf's plates swapped in the layout, and a sink unit of the OTA wired to the sink diode) are caught. The model, the logic testbench, the reset test and the OpenROAD flow are not built yet, so their rows are open. The crossings run is in `doc/crossings.rst`.
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
 
 ## Use
 
@@ -67,18 +74,23 @@ Two commands do all the set-up and the work. Both build the co-simulation librar
 | `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) and prints the fused codes `code_2n`, `code_5n` and `code_20n` with their errors against the line. |
 | `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
 | `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
+| `make model` | Runs the model bench at the typical corner: the block runs that give the model's parameters, and the channel at 2, 5, 10 and 20 nA against the model. |
+| `make logic`, `make reset` | Run the self-checking logic testbench (Verilator) and the reset test (Icarus). |
+| `make flow` | Runs the OpenROAD flow of the logic into `build/flow`. |
+| `make datasheet RUN=...` | Redraws `doc/transfer.png` from a whole sign-off run's `build/signoff/channel/spec` folder (`SPEC=` names another) and prints its rows by corner. RUN names the run on the plot. It installs matplotlib into `build/venv` from PyPI. |
+| `make linearity` | Prints the model's error against the line from 0.1 nA to 20 nA at each corner, with the parameters of the same run. |
 | `make test` | Runs the Python tests and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. This is the command that CI runs. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (`benches/crossings.toml`), and writes a table of the rows to `build/crossings/table.rst`. CI does not run it, and its results are kept in `doc/crossings.rst`. |
 | `make stepfit` | Runs ota_step and channel_mc at tt on the same seeds and fits the 20 nA code against the OTA's boost step. |
 | `make picture` | Redraws `doc/core_layout.png` from the GDS. |
 
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT`. `make test` installs pytest into `build/venv` from PyPI.
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. `make test` installs pytest into `build/venv` from PyPI.
 
 `signoff` runs every bench at the typical, slow and cold, and fast and hot corners, with fixed-seed mismatch where a row has samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 Gohm between `in` and `vref`, with the photocurrent drawn from `in`. The references come through 1 kohm with 1 nF, the bias current through 20 Mohm with 2 pF, and the clock through 50 ohm with 2 ns edges. rst_n is held low for the first 1 us.
+Every bench but the four commands is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 Gohm between `in` and `vref`, with the photocurrent drawn from `in`. The references come through 1 kohm with 1 nF, the bias current through 20 Mohm with 2 pF, and the clock through 50 ohm with 2 ns edges. rst_n is held low for the first 1 us.
 
 | Bench | Figures | Content |
 |---|---|---|
@@ -93,6 +105,10 @@ Every bench is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 G
 | cout | c_out_ff | capacitance of the integrator output with the OTA and core in place, at 0.6, 0.9 and 1.15 V |
 | startup | settle_us | the core's supply current after a 10 us supply ramp |
 | core_delay | delay_ns | the core alone, out ramped at 0.4 mV/ns through 10 kohm (`signoff/core.toml`) |
+| model (command) | agree_max_pct, err_05n_pct, the model's parameters and its error breakdown | `epiresidualcount/model_bench.py`: the block runs in `benches/model/` and delay, offset and cout at the corner, offset and ota_step over 20 fixed seeds for the sigma terms, then the channel at 2, 5, 10 and 20 nA compared with the model |
+| logic (command) | failures, checks | `benches/logic.sh`: a Verilator testbench (`benches/logic_tb.cpp`) around `rtl/conversion_control.sv`, with pulse trains and expected N, n and done from the model (`epiresidualcount/logic_cases.py`) |
+| reset (command) | unknowns | `benches/reset_tb.sv` in Icarus: unknown output bits during and after reset, through a conversion and a reset in mid-conversion |
+| flow (command) | drc_errors, setup_slack_ns, hold_slack_ns | `flow/run.sh`: the stock OpenROAD flow on sky130_fd_sc_hd, then slack on the routed layout at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate |
 
 In `signoff/channel.toml` the core is a drawn leaf: every bench that contains it simulates the netlist that Magic extracts from `build/gds/core.gds`, with capacitance only. Bias and OTA stay schematic and carry estimated wire loads.
 
@@ -100,6 +116,7 @@ The channel bench writes its waveforms to `channel.dat` in the run folder, and `
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's datasheet, with its transfer curves (`doc/transfer.png`).
 - `doc/design_review.rst`: the review of the plan, with the test that covers each case.
 - `doc/failures.rst`: design failures met on the way, with their causes and fixes.
 - `doc/crossings.rst`: the crossings run.
