@@ -310,3 +310,54 @@ Every block works at every crossing: the loop keeps 82 deg or more of phase marg
      - met
      - 0.66064 us (at most 5) at ss_cold_low_rc
 
+
+Residue against the static settling time
+----------------------------------------
+
+The residue follows the time from the end of boost to the switch opening, over which the loop settles on static bias. The table takes t_p and the boost time from the delay bench and the residue from the channel bench, at the crossings from the run of commit 54a37b3 above and at the sign-off corners from the CI run of commit 6e53ad4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_p (ns)
+     - Boost (ns)
+     - Static time (ns)
+     - Residue (% of the packet)
+   * - ff_hot_high_rc
+     - 29.8
+     - 11.8
+     - 18.0
+     - -2.40
+   * - ss_cold_high_supply
+     - 28.7
+     - 12.9
+     - 15.8
+     - +0.23
+   * - ss_cold
+     - 27.1
+     - 12.8
+     - 14.3
+     - +1.63
+   * - ff_hot
+     - 24.3
+     - 10.2
+     - 14.1
+     - -0.21
+   * - tt
+     - 24.3
+     - 10.8
+     - 13.4
+     - +1.33
+   * - ff_hot_low_supply
+     - 21.2
+     - 9.3
+     - 11.8
+     - +3.41
+   * - ss_cold_low_rc
+     - 21.0
+     - 11.1
+     - 9.9
+     - +5.13
+
+Within one transistor corner the residue falls by about 0.6% to 1.6% of the packet for each ns of static time. Both delays are set by MIM capacitors charged from the bias mirror, so they move by about 11% with the capacitor corner and by about 5% with the supply, while the loop settles at a rate set by the transistors and the 10 pF detector. The misses come where the two move apart. A static time that follows the loop rather than the MIM corner is the mend, and it gives up the tracking of t_p with Cf that keeps the 20 nA error equal over the capacitor corners. It changes the design and has not been tried, so the three misses stay listed in ``signoff/pending``.
