@@ -67,7 +67,7 @@ The 20 nA and 2 nA errors are the worst of the logic's own code and of both cloc
 
 ## Use
 
-Two commands do all the set-up and the work. Both build the co-simulation library of the logic from source first.
+Each command does its own set-up. The ones that simulate the channel build the co-simulation library of the logic and draw the core from source first.
 
 | Command | What it does |
 |---|---|
