@@ -22,13 +22,13 @@ import sys
 from dataclasses import MISSING, dataclass, fields, replace
 from pathlib import Path
 
-from epiresidualcount.fusion import CLOCK_HZ, FIT_CURRENT, WINDOW_CYCLES, WINDOW_S, fused_code
+from epiresidualcount import fusion
+from epiresidualcount.fusion import CAPTURE_LATENCY, CLOCK_HZ, FIT_CURRENT, WINDOW_CYCLES, WINDOW_S, fused_code
 
-CAPTURE_CYCLES = 2
 COUNT_MAX = 0xFFFF
 
 # last clock edge, counted from frc falling, at which a rising reset still goes into N
-WINDOW_LAST_EDGE = WINDOW_CYCLES - 1 - 2
+WINDOW_LAST_EDGE = WINDOW_CYCLES - 1 - CAPTURE_LATENCY
 
 
 class ParameterError(Exception):
@@ -186,7 +186,7 @@ def counts(resets):
     """N, n and no_pulse that the logic gives for resets timed from the clock edge at which frc falls.
 
     A reset rising within a clock period before edge k is sampled there and
-    reaches the counters CAPTURE_CYCLES edges later.
+    reaches the counters CAPTURE_LATENCY edges later.
     """
     period = 1 / CLOCK_HZ
     sampled = [math.ceil(time / period - 1e-9) for time in resets]
@@ -203,7 +203,7 @@ class Prediction:
     pulses: int
     cycles: int
     no_pulse: bool
-    elapsed: float       # frc falling to reset N + 1, s
+    true_elapsed: float  # frc falling to reset N + 1, s
 
     @property
     def code(self):
@@ -211,7 +211,7 @@ class Prediction:
 
     @property
     def exact_code(self):
-        return 0.0 if self.no_pulse else WINDOW_S * (self.pulses + 1) / self.elapsed
+        return 0.0 if self.no_pulse else WINDOW_S * (self.pulses + 1) / self.true_elapsed
 
 
 def predict(current, parameters):
@@ -228,21 +228,12 @@ def line_error(parameters, current, exact=True):
     attribute = "exact_code" if exact else "code"
     code = getattr(predict(current, parameters), attribute)
     fit = getattr(predict(FIT_CURRENT, parameters), attribute)
-    return code / (fit * current / FIT_CURRENT) - 1
+    return fusion.line_error(code, current, fit)
 
 
 def worst_line_error(parameters, current):
     """Largest error against the line with both conversions' clock rounding at either end of its bound."""
-    half = 0.5 / CLOCK_HZ
-    conversion = predict(current, parameters)
-    fit = predict(FIT_CURRENT, parameters)
-    found = []
-    for sign in (-1, 1):
-        for fit_sign in (-1, 1):
-            code = WINDOW_S * (conversion.pulses + 1) / (conversion.elapsed + sign * half)
-            fit_code = WINDOW_S * (fit.pulses + 1) / (fit.elapsed + fit_sign * half)
-            found.append(code / (fit_code * current / FIT_CURRENT) - 1)
-    return max(found, key=abs)
+    return fusion.worst(fusion.rounding_extremes(predict(current, parameters), predict(FIT_CURRENT, parameters)))
 
 
 def describe(parameters):
@@ -267,16 +258,12 @@ TERMS = {
 }
 
 
-def _without(parameters, changes):
-    return replace(parameters, **changes)
-
-
 def breakdown(parameters, current):
     """Share of each term in the error against the line, each taken out alone, in percent."""
     total = line_error(parameters, current)
     shares = {}
     for name, changes in TERMS.items():
-        shares[name] = 100 * (total - line_error(_without(parameters, changes), current))
+        shares[name] = 100 * (total - line_error(replace(parameters, **changes), current))
     shares["clock rounding"] = 100 * (line_error(parameters, current, exact=False) - total)
     shares["total"] = 100 * total
     return shares
@@ -313,7 +300,7 @@ def noise_sigma(parameters, current):
     if prediction.no_pulse:
         return 0.0
     jitter = parameters.noise * parameters.cf / (current + parameters.leakage)
-    return math.sqrt(prediction.pulses + 1) * jitter / prediction.elapsed
+    return math.sqrt(prediction.pulses + 1) * jitter / prediction.true_elapsed
 
 
 def report(parameters, currents):

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from statistics import stdev
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -134,11 +135,6 @@ def simulate(name, deck, folder, wanted, seed=None):
 
 # parameters
 
-def sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def parameters(blocks, samples):
     """Model parameters in SI units from the block runs' figures."""
     delay, offset, packet, residue, gain = (blocks[name] for name in ("delay", "offset", "packet", "residue", "ota_gain"))
@@ -167,9 +163,9 @@ def parameters(blocks, samples):
         "leakage": 1e-12 * gain["leakage_pa"],
         "noise": 1e-6 * blocks["noise"]["noise_uv"],
         "t_boost": 1e-9 * delay["boost_ns"],
-        "comp_offset_sigma": 1e-3 * sigma([run["offset_mv"] for run in samples["offset"]]),
-        "ota_offset_sigma": 1e-3 * sigma([run["vos_off_mv"] for run in samples["ota_step"]]),
-        "boost_step_sigma": 1e-6 * sigma([run["step_uv"] for run in samples["ota_step"]]),
+        "comp_offset_sigma": 1e-3 * stdev([run["offset_mv"] for run in samples["offset"]]),
+        "ota_offset_sigma": 1e-3 * stdev([run["vos_off_mv"] for run in samples["ota_step"]]),
+        "boost_step_sigma": 1e-6 * stdev([run["step_uv"] for run in samples["ota_step"]]),
     }, "block runs")
 
 

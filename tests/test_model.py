@@ -50,7 +50,7 @@ def test_counts_follow_the_capture_latency():
 
 def test_quantized_code_matches_the_fusion_elapsed_time():
     prediction = model.predict(5e-9, model.NOMINAL)
-    assert abs(fusion.elapsed_time(prediction.cycles) - prediction.elapsed) <= 0.5 / fusion.CLOCK_HZ
+    assert abs(fusion.elapsed_time(prediction.cycles) - prediction.true_elapsed) <= 0.5 / fusion.CLOCK_HZ
 
 
 def test_dark_channel_saturates():
