@@ -1,11 +1,7 @@
 .subckt bias vdda vssa ibias vbp vbpc vbnc vbn vbs
 
 * input diode
-xin_1 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA each
-xin_2 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA each
-xin_3 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA each
-xin_4 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA each
-xin_5 ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA each
+xin ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5 $ bias unit, 1 uA each
 
 * filtered copy of the diode gate
 xrvbn ibias vbn vssa sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm with the decoupling below

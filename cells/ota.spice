@@ -5,35 +5,9 @@
 
 * tail mirror
 xtaild gtail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ narrower than a unit, so 3 uA sets about 4 uA in each unit
-xtail_1 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_2 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_3 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_4 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_5 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_6 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_7 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_8 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_9 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_10 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_11 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_12 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_13 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_14 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_15 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_16 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_17 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_18 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_19 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_20 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_21 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtail_22 tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopy_1 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
-xcopy_2 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
-xcopy_3 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
-xcopy_4 gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, feeds the sink diode
-xtref_1 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
-xtref_2 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
-xtref_3 gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias unit, 1 uA
+xtail tail gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22 mult=22 $ tail unit
+xcopy gsink gtail vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 $ tail unit, feeds the sink diode
+xtref gtail vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 $ bias unit, 1 uA
 
 * boost gate
 * the switched units get a gate line of their own, so the charge they move at
@@ -46,50 +20,7 @@ xcapb vdda gboost vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=2
 
 * boosted tail
 * the extra units are switched in their sources, so no bias gate moves with boost
-xtailx_1 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_2 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_3 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_4 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_5 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_6 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_7 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_8 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_9 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_10 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_11 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_12 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_13 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_14 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_15 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_16 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_17 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_18 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_19 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_20 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_21 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_22 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_23 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_24 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_25 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_26 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_27 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_28 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_29 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_30 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_31 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_32 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_33 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_34 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_35 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_36 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_37 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_38 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_39 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_40 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_41 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_42 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_43 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xtailx_44 tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xtailx tail gboost tailx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=44 mult=44 $ tail unit
 xtswitch tailx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=0.3 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 0.29 um for each unit it switches, long for matching, since its drop sets part of the boost current
 
 * boosted sinks
@@ -98,14 +29,7 @@ xtswitch tailx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=12.8 l=0.3 ad=3.712 as=3
 * add their own mismatch and leave a step of about 1 mV. Only the copy into the
 * sink diode is switched, in the ratio of extra tail units to tail units, so
 * every branch current scales by the same factor.
-xcopyx_1 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_2 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_3 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_4 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_5 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_6 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_7 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xcopyx_8 gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xcopyx gsink gboost copyx vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ tail unit
 xcswitch copyx ramp vdda vdda sky130_fd_pr__pfet_01v8 w=2.33 l=0.3 ad=0.6757 as=0.6757 pd=5.24 ps=5.24 $ scaled with xtswitch, so both groups fade together
 
 * switch ramp
@@ -134,38 +58,9 @@ xpc2 fold2 vssa drain2 vdda sky130_fd_pr__pfet_01v8_lvt w=300 l=1.5 nf=20 ad=43.
 * the sinks run at the inversion level of the pair, so their share of the input
 * offset stays put when boost raises every current by the same factor
 xsinkc gsink vbnc sinkd vssa sky130_fd_pr__nfet_01v8 w=5.2 l=0.7 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ current density of xcn1, holds the diode at the folding node voltage
-xsinkd_1 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
-xsinkd_2 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
-xsinkd_3 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
-xsinkd_4 sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, 4 uA, four of them to speed gsink up after boost
-xsink1_1 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_2 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_3 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_4 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_5 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_6 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_7 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_8 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_9 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_10 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_11 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_12 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_13 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink1_14 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_1 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_2 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_3 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_4 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_5 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_6 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_7 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_8 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_9 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_10 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_11 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_12 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_13 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
-xsink2_14 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit, short so the gate follows the copy within boost
+xsinkd sinkd gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4 $ sink unit, 4 uA, four of them to speed gsink up after boost
+xsink1 fold1 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=14 mult=14 $ sink unit, short so the gate follows the copy within boost
+xsink2 fold2 gsink vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=14 mult=14 $ sink unit, short so the gate follows the copy within boost
 
 * folding branches
 xcn1 mirror vbnc fold1 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xcn2
