@@ -44,7 +44,7 @@ xlogic vdd_logic clk rst_n start pulse_a pulse_b pulse_c frc_a frc_b frc_c
 .save v(pulse_a) v(pulse_b) v(pulse_c) v(frc_a) v(frc_b) v(frc_c) v(int_a) v(int_b) v(int_c)
 + v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c)
 + v(count_pulses_a) v(count_pulses_b) v(count_pulses_c) v(count_cycles_a) v(count_cycles_b) v(count_cycles_c)
-+ i(vdd_a) i(vdd_b) i(vdd_c)
++ i(vdd_a) i(vdd_b) i(vdd_c) v(vth) v(xch_c.out) v(xch_c.xcore.rst)
 .tran 1n 22u 0 2n
 
 .control
@@ -54,7 +54,7 @@ run
 wrdata channel.dat v(pulse_a) v(pulse_b) v(pulse_c) v(frc_a) v(frc_b) v(frc_c) v(int_a) v(int_b) v(int_c)
 + v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c)
 + v(count_pulses_a) v(count_pulses_b) v(count_pulses_c) v(count_cycles_a) v(count_cycles_b) v(count_cycles_c)
-+ i(vdd_a) i(vdd_b) i(vdd_c)
++ i(vdd_a) i(vdd_b) i(vdd_c) v(vth) v(xch_c.out) v(xch_c.xcore.rst)
 * one transient a process, because the logic library keeps its outputs in static storage
 quit
 .endc

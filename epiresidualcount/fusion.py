@@ -25,6 +25,7 @@ TABLE = "channel.dat"
 
 # bench channels and their photocurrents
 CHANNELS = {"channel": {"a": 2e-9, "b": 5e-9, "c": 20e-9}, "channel_mc": {"a": 20e-9}}
+DEAD_INSTANCE = "xch_c"
 
 
 class RunError(Exception):
@@ -179,6 +180,36 @@ def first_intervals(conversion):
     return rises[0] - falls[0], rises[1] - falls[1]
 
 
+def dead_parts(table, instance, start, stop, vdd):
+    """Mean crossing-to-switch and switch-closed times of the natural resets of a channel instance.
+
+    A reset closing between start and stop counts from the first rise of out
+    through vth after the previous opening to rst rising through half supply,
+    and stays closed until rst falls through half supply again.
+    """
+    time = table["time"]
+    out, threshold = column(table, f"{instance}.out"), column(table, "vth")
+    gate = column(table, f"{instance}.xcore.rst")
+    above = crossings(time, [level - reference for level, reference in zip(out, threshold)], 0.0)
+    closes = [moment for moment in crossings(time, gate, vdd / 2) if start < moment < stop]
+    opens = crossings(time, gate, vdd / 2, rising=False)
+    if not closes:
+        raise RunError(f"the reset switch of {instance} never closed between {1e6 * start:.3f} and {1e6 * stop:.3f} us")
+
+    delays, widths = [], []
+    for close in closes:
+        since = max((moment for moment in opens if moment < close), default=start)
+        crossing = next((moment for moment in above if since < moment <= close), None)
+        opening = next((moment for moment in opens if moment > close), None)
+        if crossing is None:
+            raise RunError(f"out of {instance} never crossed vth before the reset at {1e6 * close:.3f} us")
+        if opening is None:
+            raise RunError(f"the reset switch of {instance} never opened after {1e6 * close:.3f} us")
+        delays.append(close - crossing)
+        widths.append(opening - close)
+    return sum(delays) / len(delays), sum(widths) / len(widths)
+
+
 def average_current(table, name, start, stop):
     """Mean of a supply source's current between two times, sourced current positive."""
     time, current = table["time"], column(table, name)
@@ -208,13 +239,22 @@ def channel_figures(table, vdd):
         figures[f"err_{name}_pct"] = 100 * worst([logic, *extremes])
     figures["pulse_err_2n_pct"] = 100 * line_error(conversions[2e-9].pulses, 2e-9, fit.code)
 
-    packet, dead = dead_time(fit, conversions[20e-9])
+    fast = conversions[20e-9]
+    packet, dead = dead_time(fit, fast)
     first, second = first_intervals(fit)
     residue = FIT_CURRENT * (second - first)
     figures.update(packet_fc=1e15 * packet, dead_ns=1e9 * dead, interval1_5n_ns=1e9 * first,
                    interval2_5n_ns=1e9 * second, residue_fc=1e15 * residue, residue_pct=100 * residue / packet)
 
+    # dead time of the 20 nA channel in its three parts
     time = table["time"]
+    ends = [moment for moment in crossings(time, column(table, "frc_c"), vdd / 2) if moment > fast.frc_fall]
+    if not ends:
+        raise RunError("frc of the 20 nA channel never rose after its conversion")
+    crossing, closed = dead_parts(table, DEAD_INSTANCE, fast.frc_fall, ends[0], vdd)
+    figures.update(dead_crossing_ns=1e9 * crossing, dead_closed_ns=1e9 * closed,
+                   dead_recovery_ns=1e9 * (dead - crossing - closed))
+
     window = crossings(time, column(table, "int_c"), 0.5)
     done = crossings(time, column(table, "done_c"), 0.5)
     if not window:

@@ -1,4 +1,5 @@
 import math
+from bisect import bisect_right
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,9 @@ FRC_FALL = INT_RISE + CLOCK
 INT_FALL = INT_RISE + fusion.WINDOW_S
 PULSE_WIDTH = 25e-9
 EDGE = 0.2e-9
+CROSSING = 8e-9
+V_REF = 0.6
+V_TH = 1.2
 
 
 def ideal_counts(period, shift=0.0):
@@ -22,6 +26,26 @@ def ideal_counts(period, shift=0.0):
     elapsed = edges[pulses] - FRC_FALL
     cycles = round((elapsed - fusion.WINDOW_S) * fusion.CLOCK_HZ + 1 + fusion.CAPTURE_LATENCY - 0.5)
     return pulses, cycles, edges
+
+
+def piecewise(points, moments):
+    """Values at the given moments of the line through (time, value) points."""
+    times = [time for time, _ in points]
+    values = []
+    for moment in moments:
+        index = min(max(bisect_right(times, moment), 1), len(points) - 1)
+        (t0, v0), (t1, v1) = points[index - 1], points[index]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+    return values
+
+
+def ramps(openings, closings, stop):
+    """Integrator output that leaves V_REF at each opening and crosses V_TH CROSSING ahead of the next closing."""
+    points = [(0.0, V_REF)]
+    for opening, closing in zip(openings, closings):
+        slope = (V_TH - V_REF) / (closing - CROSSING - opening)
+        points += [(opening, V_REF), (closing, V_TH + slope * CROSSING)]
+    return points + [(openings[len(closings)], V_REF), (stop, V_REF)]
 
 
 def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
@@ -39,7 +63,10 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
         for start, end in high:
             moments |= {start - EDGE, start + EDGE, end - EDGE, end + EDGE}
         moments |= {FRC_FALL - EDGE, FRC_FALL + EDGE, done_at - EDGE, done_at + EDGE, INT_RISE - EDGE, INT_RISE + EDGE}
-        columns[suffix] = (pulses, cycles, high, done_at)
+        natural = [edge for edge in edges if edge < done_at - CLOCK]
+        openings = [FRC_FALL + PULSE_WIDTH] + [edge + PULSE_WIDTH for edge in natural]
+        moments |= set(natural) | set(openings) | {edge - CROSSING for edge in natural}
+        columns[suffix] = (pulses, cycles, high, done_at, ramps(openings, natural, stop))
     time = sorted(moment for moment in moments if 0 <= moment <= stop)
 
     def level(moment, start, end, top):
@@ -51,9 +78,11 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
         share = (moment - (start - EDGE)) / (2 * EDGE) if rising else ((end + EDGE) - moment) / (2 * EDGE)
         return top * share
 
-    table = {"time": time}
-    for suffix, (pulses, cycles, high, done_at) in columns.items():
+    table = {"time": time, "v(vth)": [V_TH] * len(time)}
+    for suffix, (pulses, cycles, high, done_at, out) in columns.items():
         table[f"v(pulse_{suffix})"] = [max(level(t, a, b, VDD) for a, b in high) for t in time]
+        table[f"v(xch_{suffix}.xcore.rst)"] = table[f"v(pulse_{suffix})"]
+        table[f"v(xch_{suffix}.out)"] = piecewise(out, time)
         table[f"v(frc_{suffix})"] = [max(level(t, -1.0, FRC_FALL, VDD), level(t, done_at - CLOCK, stop + 1, VDD)) for t in time]
         table[f"v(int_{suffix})"] = [level(t, INT_RISE, INT_FALL, 1.0) for t in time]
         table[f"v(done_{suffix})"] = [level(t, done_at, stop + 1, 1.0) for t in time]
@@ -150,6 +179,10 @@ def test_channel_run_with_known_periods(tmp_path):
     assert figures["dead_ns"] == pytest.approx(37, abs=0.5)
     assert figures["packet_fc"] == pytest.approx(30, abs=0.1)
     assert figures["residue_fc"] == pytest.approx(0, abs=0.003)
+    # 8 ns to the switch and 25 ns closed leave 4 ns of the 37 ns
+    assert figures["dead_crossing_ns"] == pytest.approx(8, abs=0.01)
+    assert figures["dead_closed_ns"] == pytest.approx(25, abs=0.01)
+    assert figures["dead_recovery_ns"] == pytest.approx(4, abs=0.5)
 
 
 def test_dead_time_and_packet_from_two_currents():
@@ -160,6 +193,62 @@ def test_dead_time_and_packet_from_two_currents():
     assert dead == pytest.approx(37e-9, rel=1e-9)
     # a swapped pair must not give the same answer with the sign turned
     assert fusion.dead_time(fast, fit)[1] == pytest.approx(37e-9, rel=1e-9)
+
+
+def switch_table(delays, widths, start=1e-6, stop=5e-6):
+    """One channel's out, vth and rst around three natural resets, with forced resets at both ends."""
+    closings = [2e-6, 3e-6, 4e-6][:len(delays)]
+    openings = [start + 30e-9] + [closing + width for closing, width in zip(closings, widths)]
+    points = [(0.0, V_REF)]
+    for opening, closing, delay in zip(openings, closings, delays):
+        slope = (V_TH - V_REF) / (closing - delay - opening)
+        points += [(opening, V_REF), (closing, V_TH + slope * delay)]
+    points += [(openings[-1], V_REF), (6e-6, V_REF)]
+    gate = [(0.0, VDD), (openings[0] - EDGE, VDD), (openings[0] + EDGE, 0.0)]
+    for closing, opening in zip(closings, openings[1:]):
+        gate += [(closing - EDGE, 0.0), (closing + EDGE, VDD), (opening - EDGE, VDD), (opening + EDGE, 0.0)]
+    gate += [(stop + 20e-9 - EDGE, 0.0), (stop + 20e-9 + EDGE, VDD), (6e-6, VDD)]
+    moments = sorted({round(k * 1e-9, 15) for k in range(6001)} | {time for time, _ in points + gate})
+    return {"time": moments, "v(vth)": [V_TH] * len(moments),
+            "v(xch_c.out)": piecewise(points, moments), "v(xch_c.xcore.rst)": piecewise(gate, moments)}
+
+
+def test_dead_parts_of_known_resets():
+    table = switch_table([10e-9, 12e-9, 14e-9], [24e-9, 25e-9, 26e-9])
+    crossing, closed = fusion.dead_parts(table, "xch_c", 1e-6, 5e-6, VDD)
+    assert crossing == pytest.approx(12e-9, abs=0.01e-9)
+    assert closed == pytest.approx(25e-9, abs=0.01e-9)
+
+
+def test_dead_parts_leave_out_the_forced_resets():
+    table = switch_table([10e-9], [30e-9])
+    assert fusion.dead_parts(table, "xch_c", 1e-6, 5e-6, VDD) == pytest.approx((10e-9, 30e-9), abs=0.01e-9)
+
+
+def test_dead_parts_without_the_switch_gate_fail():
+    table = switch_table([10e-9, 12e-9, 14e-9], [24e-9, 25e-9, 26e-9])
+    del table["v(xch_c.xcore.rst)"]
+    with pytest.raises(fusion.RunError, match="xch_c.xcore.rst"):
+        fusion.dead_parts(table, "xch_c", 1e-6, 5e-6, VDD)
+
+
+def test_dead_parts_without_a_threshold_crossing_fail():
+    table = switch_table([10e-9, 12e-9, 14e-9], [24e-9, 25e-9, 26e-9])
+    table["v(vth)"] = [1.5] * len(table["time"])
+    with pytest.raises(fusion.RunError, match="never crossed vth"):
+        fusion.dead_parts(table, "xch_c", 1e-6, 5e-6, VDD)
+
+
+def test_dead_parts_without_a_reset_fail():
+    table = switch_table([10e-9, 12e-9, 14e-9], [24e-9, 25e-9, 26e-9])
+    with pytest.raises(fusion.RunError, match="never closed"):
+        fusion.dead_parts(table, "xch_c", 4.5e-6, 5e-6, VDD)
+
+
+def test_dead_parts_of_a_switch_stuck_closed_fail():
+    table = fusion.read_table(CASES / "switch_stuck_closed.dat")
+    with pytest.raises(fusion.RunError, match="never opened"):
+        fusion.dead_parts(table, "xch_c", 1e-6, 5e-6, VDD)
 
 
 def test_residue_from_the_first_two_intervals(tmp_path):
