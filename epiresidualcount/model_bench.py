@@ -18,7 +18,7 @@ from epiresidualcount import fusion, model
 
 ROOT = Path.cwd()
 CELL_FILES = {"bias.spice", "ota.spice", "core.spice", "comparator.spice", "shaper.spice"}
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WORKERS = 2
 
 # deck and the figures that it must print
@@ -58,10 +58,12 @@ class BenchError(Exception):
 # decks
 
 def kit_cell(name):
-    text = KIT_CELLS.read_text()
-    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+    path = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", path.read_text(), re.M | re.S | re.I)
     if not match:
-        raise BenchError(f"{KIT_CELLS} has no {name}")
+        raise BenchError(f"{path} has no {name}")
     return match.group(0)
 
 
@@ -227,7 +229,7 @@ def figures(fitted, measured):
 
 
 def main():
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
             print(f"error: {name} is not set", file=sys.stderr)
             return 2

@@ -8,7 +8,6 @@ run=$(cd "$run" && pwd)
 
 # abc hangs under a long TMPDIR
 export TMPDIR=/tmp
-export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 # Make starts in the run folder and every stage writes under it, so that
 # nothing lands in the kit or the source tree.
@@ -21,6 +20,9 @@ fail() {
     echo "error: $*" >&2
     exit 1
 }
+
+[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"
+[ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME=$FLOW_HOME holds no Makefile of OpenROAD-flow-scripts"
 
 # stock flow to the finished layout
 cd "$run"
