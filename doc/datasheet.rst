@@ -1,11 +1,11 @@
 epiresidualcount readout channel
 ================================
 
-The channel converts the photocurrent of one element of a 256-element InGaAs line sensor into a code, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the current on a 50 fF MIM capacitor, and a comparator and one-shot reset it for about 25 ns each time its output reaches 1.2 V. Each reset removes one packet of about 30 fC from the 0.6 V reset level. The control logic counts the resets N during a window of Tc = 10 us (200 cycles of a 20 MHz clock) and then counts the clock cycles n from the end of the window to the next reset. The fused code
+The channel converts the photocurrent of one element of a 256-element InGaAs line sensor into a code, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the current on a 50 fF MIM capacitor, and a comparator and one-shot reset it for about 25 ns each time its output reaches 1.2 V. Each reset removes one packet of about 30 fC from the 0.6 V reset level. The control logic counts the resets N during a window of Tc = 10 us (200 cycles of a 20 MHz clock) and then counts the clock cycles n from the end of the window to the next reset. The fused code is the number of packets per window, as the logic's counts give it:
 
-    N_out = Tc (N + 1) / (Tc - 1/f + (n - 2 + 1/2) / f)
+    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n - D + 1/2) / f
 
-is the number of packets per window. The two cycles are the logic's capture latency and the half cycle centres the clock rounding. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero while the fused code resolves one clock cycle as 0.33%. Full scale is 20 nA, where the dead time of each reset (about 47 ns) sets the departure from the line.
+T is the time from frc falling to reset N + 1, and D = 2 cycles is the logic's capture latency. D takes off the cycles that n keeps counting while a reset passes the capture, and the half cycle centres the clock rounding of T. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero while the fused code resolves one clock cycle as 0.33%. Full scale is 20 nA, where the dead time of each reset sets the departure from the line. The dead time T_d is solved from the mean periods P of the 5 nA and 20 nA channels as P = Q0 / I + T_d, where Q0 is the packet.
 
 A conversion starts on a rising edge of start, which is taken once frc has been high for four cycles. INT rises at a clock edge, frc falls one cycle later and releases the reset switch, and the logic counts for 200 cycles. It then counts cycles until the next reset, raises frc to hold the switch closed and asserts done. N and n stay valid until the next start.
 
@@ -232,12 +232,31 @@ The figures come from the CI run of commit 6e53ad4 (``bash .ci/run`` on a clean 
 
 The 2 nA and 20 nA errors are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, so a chip whose resets fall at another clock phase stays within them. The errors of the logic's own code at 20 nA are -2.52% at tt and -2.49% at ss_cold and ff_hot.
 
+The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion. The dead time is 58.3 ns at tt, 65.8 ns at ss_cold and 46.4 ns at ff_hot in the CI run of commit 6e53ad4. Its parts were taken at tt alone, by ``make channel`` on a clean clone of commit 6d9234d with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 12
+
+   * - Part
+     - Measured as
+     - tt
+   * - Crossing to switch
+     - out crossing vth to the switch gate rst rising through half supply
+     - 12.7 ns
+   * - Switch closed
+     - rst rising to rst falling through half supply
+     - 24.2 ns
+   * - Recovery
+     - the rest of T_d, the CTIA's recovery after the switch opens and the change of the residue with current
+     - 21.3 ns
+
 Transfer curves
 ---------------
 
 .. image:: transfer.png
 
-The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time (the crossing delay t_d, the reset pulse t_p and the CTIA hand-over T_x), and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit 6e53ad4.
+The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time, and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit 6e53ad4.
 
 .. list-table:: Model parameters at each corner (model bench of the CI run of commit 6e53ad4)
    :header-rows: 1
@@ -267,7 +286,7 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
      - 13.0, 24.3, 9.5 ns
      - 15.1, 27.1, 7.8 ns
      - 12.1, 24.3, 11.8 ns
-   * - Dead time T_d
+   * - Sum t_d + t_p + T_x
      - 46.7 ns
      - 50.0 ns
      - 48.2 ns
@@ -279,6 +298,8 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
      - -10.6 mV
      - -8.2 mV
      - -20.6 mV
+
+The model keeps the change of the residue with current as a term of its own, so the dead time solved from its codes is t_d + t_p + T_x plus (r(20 nA) - r(5 nA)) / 15 nA, where r is the residue of a natural reset. Its t_d and t_p are within about 0.3 ns of the crossing-to-switch and switch-closed parts at tt, so the recovery stands for T_x and the residue term.
 
 Every quantized code of the model equals the logic's code at every corner but one: at 2 nA and ss_cold the model's n is one cycle off (0.25%). The model's exact codes are within 0.18% of the transistors' exact codes, taken from the analog reset edges. The input leakage that the bench finds (about -1.2 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by 0.04%.
 

@@ -1,10 +1,10 @@
 # epiresidualcount
 
-epiresidualcount is a pulse-frequency-modulation readout channel with residual-time counting for a 256-element InGaAs linear spectral sensor, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the detector's photocurrent on a 50 fF MIM feedback capacitor. Each time its output reaches the 1.2 V threshold, a one-shot closes the reset switch for about 25 ns and removes a packet of Cf (1.2 V - 0.6 V) = 30 fC. The control logic counts the resets N during a window of Tc = 10 us and then counts the 20 MHz clock cycles n until the next reset. The fused code
+epiresidualcount is a pulse-frequency-modulation readout channel with residual-time counting for a 256-element InGaAs linear spectral sensor, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the detector's photocurrent on a 50 fF MIM feedback capacitor. Each time its output reaches the 1.2 V threshold, a one-shot closes the reset switch for about 25 ns and removes a packet of Cf (1.2 V - 0.6 V) = 30 fC. The control logic counts the resets N during a window of Tc = 10 us and then counts the 20 MHz clock cycles n until the next reset. The fused code is the number of packets per window, as the logic's counts give it:
 
-    N_out = Tc (N + 1) / (Tc + n / f)
+    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n - D + 1/2) / f
 
-is the number of packets per window. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero, while the fused code resolves one clock cycle as 0.33%.
+T is the time from frc falling to reset N + 1, and D = 2 cycles is the logic's capture latency. D takes off the cycles that n keeps counting while a reset passes the capture, and the half cycle centres the clock rounding of T. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero, while the fused code resolves one clock cycle as 0.33%.
 
 ```
  detector           +-------------------- core --------------------+
@@ -16,6 +16,31 @@ is the number of packets per window. At 2 nA the first reset comes after about 1
           cascode   +----------------------+--------------+--> switch, OTA boost
           ^ bias                                           frc <------------------ control logic
 ```
+
+## Use
+
+Each command does its own set-up. The ones that simulate the channel build the co-simulation library of the logic and draw the core from source first.
+
+| Command | What it does |
+|---|---|
+| `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) through `signoff sim`, then prints the fused codes `code_2n`, `code_5n` and `code_20n`, their errors against the line, and the dead time with its three parts. `signoff sim` judges every row of the bench at tt, also rows that belong at other corners, and its status is printed beside them. The command fails only when the channel's post script prints no codes. |
+| `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
+| `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
+| `make model` | Runs the model bench at the typical corner: the block runs that give the model's parameters, and the channel at 2, 5, 10 and 20 nA against the model. |
+| `make logic`, `make reset` | Run the self-checking logic testbench (Verilator) and the reset test (Icarus). |
+| `make flow` | Runs the OpenROAD flow of the logic into `build/flow`. |
+| `make datasheet RUN=...` | Redraws `doc/transfer.png` from a whole sign-off run's `build/signoff/channel/spec` folder (`SPEC=` names another) and prints its rows by corner. RUN names the run on the plot. It installs matplotlib into `build/venv` from PyPI. |
+| `make linearity` | Prints the model's error against the line from 0.1 nA to 20 nA at each corner, with the parameters of the same run. |
+| `make test` | Runs the Python tests and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. CI runs it after `make channel`. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (`benches/crossings.toml`), and writes a table of the rows to `build/crossings/table.rst`. CI does not run it, and its results are kept in `doc/crossings.rst`. |
+| `make stepfit` | Runs ota_step and channel_mc at tt on the same seeds and fits the 20 nA code against the OTA's boost step. |
+| `make picture` | Redraws `doc/core_layout.png` from the GDS. |
+
+The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. `make test` installs pytest into `build/venv` from PyPI.
+
+`signoff run` runs every bench at the corners of the locked limits (tt, ss_cold, ff_hot and the crossings ss_cold_low_rc and ff_hot_low_supply), with fixed-seed mismatch where a row has samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints, and is not a sign-off.
+
+## Blocks
 
 | Block | File | Contents |
 |---|---|---|
@@ -63,30 +88,7 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 | routing violations of the logic (flow_drc) | 0 | 0 | | routed | met |
 | setup slack at the slow corner, hold slack at the fast corner, 5% derate (flow_setup, flow_hold) | 0 ns | 29.37 ns, 0.147 ns | | routed | met |
 
-The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
-
-## Use
-
-Each command does its own set-up. The ones that simulate the channel build the co-simulation library of the logic and draw the core from source first.
-
-| Command | What it does |
-|---|---|
-| `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) and prints the fused codes `code_2n`, `code_5n` and `code_20n` with their errors against the line. |
-| `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
-| `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
-| `make model` | Runs the model bench at the typical corner: the block runs that give the model's parameters, and the channel at 2, 5, 10 and 20 nA against the model. |
-| `make logic`, `make reset` | Run the self-checking logic testbench (Verilator) and the reset test (Icarus). |
-| `make flow` | Runs the OpenROAD flow of the logic into `build/flow`. |
-| `make datasheet RUN=...` | Redraws `doc/transfer.png` from a whole sign-off run's `build/signoff/channel/spec` folder (`SPEC=` names another) and prints its rows by corner. RUN names the run on the plot. It installs matplotlib into `build/venv` from PyPI. |
-| `make linearity` | Prints the model's error against the line from 0.1 nA to 20 nA at each corner, with the parameters of the same run. |
-| `make test` | Runs the Python tests and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. This is the command that CI runs. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (`benches/crossings.toml`), and writes a table of the rows to `build/crossings/table.rst`. CI does not run it, and its results are kept in `doc/crossings.rst`. |
-| `make stepfit` | Runs ota_step and channel_mc at tt on the same seeds and fits the 20 nA code against the OTA's boost step. |
-| `make picture` | Redraws `doc/core_layout.png` from the GDS. |
-
-The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), a C++ compiler, GNU make, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. The SKY130 PDK must be under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. `make test` installs pytest into `build/venv` from PyPI.
-
-`signoff` runs every bench at the typical, slow and cold, and fast and hot corners, with fixed-seed mismatch where a row has samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items in `signoff/pending`, which CI prints, and is not a sign-off.
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot, with its parts at tt in `doc/datasheet.rst`) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
 
 ## Benches
 
@@ -94,7 +96,7 @@ Every bench but the four commands is a plain ngspice deck in `benches/`. The det
 
 | Bench | Figures | Content |
 |---|---|---|
-| channel | code_5n, err_2n_pct, err_20n_pct, idd_20n_ua, dead_ns, residue_pct | three channels and their logic at 2, 5 and 20 nA, 22 us |
+| channel | code_5n, err_2n_pct, err_20n_pct, idd_20n_ua, dead_ns and its parts, residue_pct | three channels and their logic at 2, 5 and 20 nA, 22 us |
 | channel_mc | code_20n | one channel at 20 nA under mismatch, 14 us |
 | offset | offset_mv | the core's comparator trip point on a 1 mV/us ramp about vth |
 | delay | delay_ns, tp_ns, boost_ns | CTIA and core on the 20 nA ramp, crossing to switch closing |
@@ -113,6 +115,14 @@ Every bench but the four commands is a plain ngspice deck in `benches/`. The det
 In `signoff/channel.toml` the core is a drawn leaf: every bench that contains it simulates the netlist that Magic extracts from `build/gds/core.gds`, with capacitance only. Bias and OTA stay schematic and carry estimated wire loads.
 
 The channel bench writes its waveforms to `channel.dat` in the run folder, and `epiresidualcount/fusion.py` computes the figures from it. The errors at 2 nA and 20 nA are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, taken from the analog reset edges of the same run. A conversion that ends without done fails the run.
+
+The dead time T_d is solved from the mean periods P of the 5 nA and 20 nA channels as P = Q0 / I + T_d, where Q0 is the packet. The post script prints it (`dead_ns`) with its three parts, each a mean over the natural resets of the 20 nA conversion:
+
+| Part | Figure | From |
+|---|---|---|
+| crossing to switch | `dead_crossing_ns` | `out` crossing `vth` to the switch gate `rst` rising through half supply |
+| switch closed | `dead_closed_ns` | `rst` rising to `rst` falling through half supply |
+| recovery | `dead_recovery_ns` | the rest of T_d: the CTIA's recovery after the switch opens, and the change of the residue with current |
 
 ## Documents
 
