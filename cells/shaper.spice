@@ -54,12 +54,10 @@ xhalf vdda vssa half_b half shaper_inv
 xdelay2 vdda vssa half vbs full_b shaper_starved
 xfull vdda vssa full_b clear shaper_inv
 
-* boost from its own stage, started with the chain
-* A forced reset then ends with the same boost and opening as a natural one,
-* so whatever that sequence leaves on the input is common to every interval.
-xboost_delay vdda vssa go vbs boost_end_b shaper_starved_boost
+* boost from its own stage, started with the reset
+xboost_delay vdda vssa q vbs boost_end_b shaper_starved_boost
 xboost_end vdda vssa boost_end_b boost_end shaper_inv
-xboost vdda vssa q_b frc boost_end boost shaper_nor3
+xboost vdda vssa q_b boost_end boost shaper_nor2
 xboost_b vdda vssa boost boost_b shaper_inv
 
 * switch drive and pulse, one gate after the latch
