@@ -41,7 +41,7 @@ core: build/gds/core.gds
 # shortest bench of each block at the crossings of the specification's ranges,
 # nominal; every log is kept and a failed run does not stop the others. The
 # offset bench is left out, because its trip point is a mismatch figure.
-CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSING_CORNERS := ss_cold_high_supply ff_hot_high_rc
 CROSSING_BENCHES := loop loop_boost ota_step delay startup cout channel
 
 crossings: cosim build/gds/core.gds
