@@ -38,11 +38,11 @@ cpulse_b pulse_b 0 20f
 cpulse_c pulse_c 0 20f
 
 xlogic vdd_logic clk rst_n start pulse_a pulse_b pulse_c frc_a frc_b frc_c
-+ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c
++ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c half_cycle_a half_cycle_b half_cycle_c
 + count_pulses_a count_pulses_b count_pulses_c count_cycles_a count_cycles_b count_cycles_c control3
 
 .save v(pulse_a) v(pulse_b) v(pulse_c) v(frc_a) v(frc_b) v(frc_c) v(int_a) v(int_b) v(int_c)
-+ v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c)
++ v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c) v(half_cycle_a) v(half_cycle_b) v(half_cycle_c)
 + v(count_pulses_a) v(count_pulses_b) v(count_pulses_c) v(count_cycles_a) v(count_cycles_b) v(count_cycles_c)
 + i(vdd_a) i(vdd_b) i(vdd_c) v(vth) v(xch_c.out) v(xch_c.xcore.rst)
 .tran 1n 22u 0 2n
@@ -52,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata channel.dat v(pulse_a) v(pulse_b) v(pulse_c) v(frc_a) v(frc_b) v(frc_c) v(int_a) v(int_b) v(int_c)
-+ v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c)
++ v(done_a) v(done_b) v(done_c) v(no_pulse_a) v(no_pulse_b) v(no_pulse_c) v(half_cycle_a) v(half_cycle_b) v(half_cycle_c)
 + v(count_pulses_a) v(count_pulses_b) v(count_pulses_c) v(count_cycles_a) v(count_cycles_b) v(count_cycles_c)
 + i(vdd_a) i(vdd_b) i(vdd_c) v(vth) v(xch_c.out) v(xch_c.xcore.rst)
 * one transient a process, because the logic library keeps its outputs in static storage

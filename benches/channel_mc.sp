@@ -26,17 +26,17 @@ cpulse_a pulse_a 0 20f
 rpulse_b pulse_b 0 1k
 rpulse_c pulse_c 0 1k
 xlogic vdd_logic clk rst_n start pulse_a pulse_b pulse_c frc_a frc_b frc_c
-+ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c
++ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c half_cycle_a half_cycle_b half_cycle_c
 + count_pulses_a count_pulses_b count_pulses_c count_cycles_a count_cycles_b count_cycles_c control3
 
-.save v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(count_pulses_a) v(count_cycles_a) i(vdd_a)
+.save v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(half_cycle_a) v(count_pulses_a) v(count_cycles_a) i(vdd_a)
 .tran 1n 14u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata channel.dat v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(count_pulses_a) v(count_cycles_a) i(vdd_a)
+wrdata channel.dat v(pulse_a) v(frc_a) v(int_a) v(done_a) v(no_pulse_a) v(half_cycle_a) v(count_pulses_a) v(count_cycles_a) i(vdd_a)
 * one transient a process, because the logic library keeps its outputs in static storage
 quit
 .endc

@@ -1,5 +1,5 @@
 .subckt control3 vdd clk rst_n start pulse_a pulse_b pulse_c frc_a frc_b frc_c
-+ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c
++ int_a int_b int_c done_a done_b done_c no_pulse_a no_pulse_b no_pulse_c half_cycle_a half_cycle_b half_cycle_c
 + count_pulses_a count_pulses_b count_pulses_c count_cycles_a count_cycles_b count_cycles_c
 
 * bridge models
@@ -16,7 +16,8 @@ abridge_in [clk rst_n start pulse_a pulse_b pulse_c] [clk_d rst_n_d start_d puls
 * instance and runs one transient per ngspice process. A second run starts
 * with every output that ended high stuck low.
 alogic [clk_d rst_n_d start_d pulse_a_d pulse_b_d pulse_c_d]
-+ [int_a_d frc_n_a_d done_a_d no_pulse_a_d int_b_d frc_n_b_d done_b_d no_pulse_b_d int_c_d frc_n_c_d done_c_d no_pulse_c_d
++ [int_a_d frc_n_a_d done_a_d no_pulse_a_d half_cycle_a_d int_b_d frc_n_b_d done_b_d no_pulse_b_d half_cycle_b_d
++ int_c_d frc_n_c_d done_c_d no_pulse_c_d half_cycle_c_d
 + pulses_a_d15 pulses_a_d14 pulses_a_d13 pulses_a_d12 pulses_a_d11 pulses_a_d10 pulses_a_d9 pulses_a_d8 pulses_a_d7 pulses_a_d6 pulses_a_d5 pulses_a_d4 pulses_a_d3 pulses_a_d2 pulses_a_d1 pulses_a_d0
 + cycles_a_d15 cycles_a_d14 cycles_a_d13 cycles_a_d12 cycles_a_d11 cycles_a_d10 cycles_a_d9 cycles_a_d8 cycles_a_d7 cycles_a_d6 cycles_a_d5 cycles_a_d4 cycles_a_d3 cycles_a_d2 cycles_a_d1 cycles_a_d0
 + pulses_b_d15 pulses_b_d14 pulses_b_d13 pulses_b_d12 pulses_b_d11 pulses_b_d10 pulses_b_d9 pulses_b_d8 pulses_b_d7 pulses_b_d6 pulses_b_d5 pulses_b_d4 pulses_b_d3 pulses_b_d2 pulses_b_d1 pulses_b_d0
@@ -32,8 +33,9 @@ xfrc_b frc_n_b 0 0 vdd vdd frc_b sky130_fd_sc_hd__inv_2
 xfrc_c frc_n_c 0 0 vdd vdd frc_c sky130_fd_sc_hd__inv_2
 
 * status probes
-abridge_status [int_a_d done_a_d no_pulse_a_d int_b_d done_b_d no_pulse_b_d int_c_d done_c_d no_pulse_c_d]
-+ [int_a done_a no_pulse_a int_b done_b no_pulse_b int_c done_c no_pulse_c] probe_out
+abridge_status [int_a_d done_a_d no_pulse_a_d half_cycle_a_d int_b_d done_b_d no_pulse_b_d half_cycle_b_d
++ int_c_d done_c_d no_pulse_c_d half_cycle_c_d]
++ [int_a done_a no_pulse_a half_cycle_a int_b done_b no_pulse_b half_cycle_b int_c done_c no_pulse_c half_cycle_c] probe_out
 
 * counts in volts
 abridge_pulses_a [pulses_a_d15 pulses_a_d14 pulses_a_d13 pulses_a_d12 pulses_a_d11 pulses_a_d10 pulses_a_d9 pulses_a_d8 pulses_a_d7 pulses_a_d6 pulses_a_d5 pulses_a_d4 pulses_a_d3 pulses_a_d2 pulses_a_d1 pulses_a_d0]

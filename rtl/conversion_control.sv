@@ -8,6 +8,7 @@ module conversion_control (
     output logic        done,
     output logic [15:0] count_pulses,
     output logic [15:0] count_cycles,
+    output logic        half_cycle,
     output logic        no_pulse
 );
 
@@ -50,9 +51,27 @@ module conversion_control (
         end
     end
 
+    // falling edge gray synchroniser
+    logic [2:0] gray_fall_meta;
+    logic [2:0] gray_fall_sync;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            gray_fall_meta <= '0;
+            gray_fall_sync <= '0;
+        end else begin
+            gray_fall_meta <= pulse_gray;
+            gray_fall_sync <= gray_fall_meta;
+        end
+    end
+
     // gray and start synchronisers
+    // gray_fall takes the falling edge sample half a cycle after it settles, so
+    // at every rising edge it holds the pulse count of the falling edge between
+    // the two rising samples that set pulses_last and pulses_seen.
     logic [2:0] gray_meta;
     logic [2:0] gray_sync;
+    logic [2:0] gray_fall;
     logic [1:0] start_pipe;
     logic       start_last;
 
@@ -60,11 +79,13 @@ module conversion_control (
         if (!reset_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
+            gray_fall <= '0;
             start_pipe <= '0;
             start_last <= 1'b0;
         end else begin
             gray_meta <= pulse_gray;
             gray_sync <= gray_meta;
+            gray_fall <= gray_fall_sync;
             start_pipe <= {start_pipe[0], start};
             start_last <= start_pipe[1];
         end
@@ -73,12 +94,18 @@ module conversion_control (
     // new pulses in this cycle
     logic [2:0] pulses_seen;
     logic [2:0] pulses_last;
+    logic [2:0] pulses_fall;
     logic [2:0] increment;
+    logic       late_half;
     logic       start_edge;
 
     assign pulses_seen = {gray_sync[2], gray_sync[2] ^ gray_sync[1], ^gray_sync};
+    assign pulses_fall = {gray_fall[2], gray_fall[2] ^ gray_fall[1], ^gray_fall};
     assign increment = pulses_seen - pulses_last;
     assign start_edge = start_pipe[1] & ~start_last;
+
+    // the first new pulse came after the falling edge
+    assign late_half = pulses_fall == pulses_last;
 
     // conversion sequence
     // Every decision below takes the same increment, so a pulse near the
@@ -103,6 +130,7 @@ module conversion_control (
             int_window <= 1'b0;
             done <= 1'b0;
             no_pulse <= 1'b0;
+            half_cycle <= 1'b0;
             count_pulses <= '0;
             count_cycles <= '0;
         end else begin
@@ -124,6 +152,7 @@ module conversion_control (
                         int_window <= 1'b1;
                         done <= 1'b0;
                         no_pulse <= 1'b0;
+                        half_cycle <= 1'b0;
                         count_pulses <= '0;
                         count_cycles <= '0;
                     end
@@ -146,6 +175,7 @@ module conversion_control (
                         frc_q <= 1'b1;
                         done <= 1'b1;
                         no_pulse <= increment == 3'd0;
+                        half_cycle <= increment != 3'd0 && count_cycles != COUNT_MAX && late_half;
                     end else begin
                         count_cycles <= count_cycles + 16'd1;
                     end
