@@ -16,7 +16,7 @@ CHANNEL_RUNS := build/signoff/channel.sim.channel/spec/channel
 
 channel: cosim build/gds/core.gds
 	signoff sim signoff/channel.toml channel --corner tt; echo "signoff sim returned $$? (rows judged at tt, not a sign-off)"
-	@grep -h -E '^(code_(2|5|20)n|err_(2|20)n_pct|pulse_err_2n_pct|dead(_[a-z]+)?_ns) = ' $(CHANNEL_RUNS)/*/post.log \
+	@grep -h -E '^(code_(2|5|20)n|err_(2|20)n(_logic|_low|_high)?_pct|pulse_err_2n_pct|dead(_[a-z]+)?_ns) = ' $(CHANNEL_RUNS)/*/post.log \
 	    || { echo "error: the channel printed no codes at tt, see $(CHANNEL_RUNS)"; exit 1; }
 
 model: cosim build/gds/core.gds

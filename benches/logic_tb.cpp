@@ -28,6 +28,7 @@ struct Case {
     uint64_t width = 0;
     long pulses = 0;
     long cycles = 0;
+    int half = 0;
     int no_pulse = 0;
     std::vector<uint64_t> rises;
 };
@@ -40,7 +41,7 @@ bool read_cases(const char* path, std::vector<Case>& cases) {
         Case one;
         size_t count = 0;
         if (!(fields >> one.tag >> one.current >> one.start >> one.reset >> one.width >> one.pulses >> one.cycles
-              >> one.no_pulse >> count))
+              >> one.half >> one.no_pulse >> count))
             return false;
         one.rises.resize(count);
         for (auto& rise : one.rises)
@@ -102,6 +103,7 @@ private:
     long frc_high_at_int = 0;
     long int_rise = -1, int_fall = -1, frc_fall = -1, done_rise = -1;
     bool reset_seen = false;
+    bool half_seen = false;
     bool last_int = false, last_frc = false, last_done = false;
 
     void fail(const char* format, ...) {
@@ -157,10 +159,11 @@ private:
         natural = false;
         settle();
         reset_seen = true;
-        if (!dut->frc || dut->done || dut->int_window || dut->no_pulse || dut->count_pulses || dut->count_cycles)
+        if (!dut->frc || dut->done || dut->int_window || dut->no_pulse || dut->half_cycle || dut->count_pulses
+            || dut->count_cycles)
             fail("outputs not at reset right after rst_n fell: frc %d done %d int_window %d no_pulse %d "
-                 "count_pulses %d count_cycles %d", dut->frc, dut->done, dut->int_window, dut->no_pulse,
-                 dut->count_pulses, dut->count_cycles);
+                 "half_cycle %d count_pulses %d count_cycles %d", dut->frc, dut->done, dut->int_window,
+                 dut->no_pulse, dut->half_cycle, dut->count_pulses, dut->count_cycles);
         remember();
     }
 
@@ -171,6 +174,10 @@ private:
         }
         if (!dut->int_window && last_int) int_fall = edge;
         if (dut->done && !last_done) done_rise = edge;
+        if (dut->half_cycle && !dut->done && !half_seen) {
+            fail("half_cycle high without done at edge %ld", edge);
+            half_seen = true;
+        }
 
         // the natural pulses end when frc rises, and a new train starts when it falls
         if (dut->frc != last_frc) {
@@ -229,6 +236,7 @@ private:
     void convert() {
         int_rise = int_fall = frc_fall = done_rise = -1;
         reset_seen = false;
+        half_seen = false;
 
         long deadline = start_edge + START_TIMEOUT;
         while (int_rise < 0 && edge < deadline) cycle();
@@ -268,6 +276,7 @@ private:
             fail("count_pulses %d, model %ld", dut->count_pulses, current->pulses);
         if (dut->count_cycles != current->cycles)
             fail("count_cycles %d, model %ld", dut->count_cycles, current->cycles);
+        if (dut->half_cycle != current->half) fail("half_cycle %d, model %d", dut->half_cycle, current->half);
         if (dut->no_pulse != current->no_pulse) fail("no_pulse %d, model %d", dut->no_pulse, current->no_pulse);
         if (done_rise != frc_fall + WINDOW + current->cycles)
             fail("done rose %ld cycles after frc fell, model %ld", done_rise - frc_fall, WINDOW + current->cycles);

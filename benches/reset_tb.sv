@@ -12,6 +12,7 @@ module reset_tb;
     logic        done;
     logic [15:0] count_pulses;
     logic [15:0] count_cycles;
+    logic        half_cycle;
     logic        no_pulse;
     int          unknowns = 0;
 
@@ -28,9 +29,9 @@ module reset_tb;
     assign pulse = frc | natural;
 
     task automatic check(input string moment);
-        logic [35:0] outputs;
+        logic [36:0] outputs;
         int found = 0;
-        outputs = {int_window, frc, done, count_pulses, count_cycles, no_pulse};
+        outputs = {int_window, frc, done, count_pulses, count_cycles, half_cycle, no_pulse};
         for (int index = 0; index < $bits(outputs); index++)
             if ($isunknown(outputs[index]))
                 found++;

@@ -1,13 +1,16 @@
 """Fused code of the residual-time-counting channel, from a channel bench run.
 
-The logic gives N, the resets counted in the window Tc, and n, the clock
-cycles from the end of the window to the next reset.  The fused code is the
-number of reset packets per Tc,
+The logic gives N, the resets counted in the window Tc, n, the clock cycles
+from the end of the window to the next reset, and h, which is 1 where that
+reset came after the falling clock edge ahead of the rising edge that caught
+it.  The fused code is the number of reset packets per Tc,
 
-    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n - D + 1/2) / f,
+    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n + h/2 - D + 1/4) / f,
 
-where T is the time from frc falling to reset N + 1, D is the logic's fixed
-capture latency and the half cycle centres the quantization.
+where T is the time from frc falling to reset N + 1 and D is the logic's
+fixed capture latency.  The reset lies in the half cycle that ends at the
+first clock edge after it, rising or falling, and the quarter cycle puts T in
+the middle of that half cycle.
 """
 
 import math
@@ -20,6 +23,7 @@ CLOCK_HZ = 20e6
 WINDOW_CYCLES = 200
 WINDOW_S = WINDOW_CYCLES / CLOCK_HZ
 CAPTURE_LATENCY = 2
+CENTRING = 0.25
 FIT_CURRENT = 5e-9
 TABLE = "channel.dat"
 
@@ -37,17 +41,18 @@ class Conversion:
     current: float
     pulses: int
     cycles: int
+    half: int
     frc_fall: float
     edges: list
     falls: list = ()
 
     @property
     def elapsed(self):
-        return elapsed_time(self.cycles)
+        return elapsed_time(self.cycles, self.half)
 
     @property
     def code(self):
-        return fused_code(self.pulses, self.cycles)
+        return fused_code(self.pulses, self.cycles, self.half)
 
     @property
     def true_elapsed(self):
@@ -63,12 +68,12 @@ class Conversion:
         return WINDOW_S * (self.pulses + 1) / self.true_elapsed
 
 
-def elapsed_time(cycles):
-    return WINDOW_S + (cycles - 1 - CAPTURE_LATENCY + 0.5) / CLOCK_HZ
+def elapsed_time(cycles, half):
+    return WINDOW_S + (cycles + half / 2 - 1 - CAPTURE_LATENCY + CENTRING) / CLOCK_HZ
 
 
-def fused_code(pulses, cycles):
-    return WINDOW_S * (pulses + 1) / elapsed_time(cycles)
+def fused_code(pulses, cycles, half):
+    return WINDOW_S * (pulses + 1) / elapsed_time(cycles, half)
 
 
 def line_error(code, current, fit_code):
@@ -77,13 +82,13 @@ def line_error(code, current, fit_code):
 
 
 def rounding_extremes(conversion, fit):
-    """Errors with the clock rounding of both conversions at either end of its half-cycle bound."""
-    half = 0.5 / CLOCK_HZ
+    """Errors with the clock rounding of both conversions at either end of its quarter-cycle bound."""
+    bound = CENTRING / CLOCK_HZ
     found = []
     for sign in (-1, 1):
         for fit_sign in (-1, 1):
-            code = WINDOW_S * (conversion.pulses + 1) / (conversion.true_elapsed + sign * half)
-            fit_code = WINDOW_S * (fit.pulses + 1) / (fit.true_elapsed + fit_sign * half)
+            code = WINDOW_S * (conversion.pulses + 1) / (conversion.true_elapsed + sign * bound)
+            fit_code = WINDOW_S * (fit.pulses + 1) / (fit.true_elapsed + fit_sign * bound)
             found.append(line_error(code, conversion.current, fit_code))
     return found
 
@@ -154,8 +159,11 @@ def read_conversion(table, suffix, current, vdd):
     if not frc_falls:
         raise RunError(f"frc of the {current * 1e9:g} nA channel never fell")
     pulse = column(table, f"pulse_{suffix}")
+    half = final_count(table, f"half_cycle_{suffix}")
+    if half not in (0, 1):
+        raise RunError(f"half_cycle_{suffix} ends at {half}, which is no bit")
     return Conversion(current, final_count(table, f"count_pulses_{suffix}"),
-                      final_count(table, f"count_cycles_{suffix}"), frc_falls[0],
+                      final_count(table, f"count_cycles_{suffix}"), half, frc_falls[0],
                       crossings(time, pulse, vdd / 2), crossings(time, pulse, vdd / 2, rising=False))
 
 
@@ -233,6 +241,7 @@ def channel_figures(table, vdd):
         figures[f"code_{name}"] = conversion.code
         figures[f"pulses_{name}"] = conversion.pulses
         figures[f"cycles_{name}"] = conversion.cycles
+        figures[f"half_{name}"] = conversion.half
         figures[f"err_{name}_logic_pct"] = 100 * logic
         figures[f"err_{name}_low_pct"] = 100 * min(extremes)
         figures[f"err_{name}_high_pct"] = 100 * max(extremes)

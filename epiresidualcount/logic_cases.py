@@ -35,26 +35,28 @@ class Case:
     rises: list
     pulses: int
     cycles: int
+    half: int
     no_pulse: bool
 
     def line(self):
         fields = [self.tag, f"{1e9 * self.current:.6g}", self.start, self.reset, self.width,
-                  self.pulses, self.cycles, int(self.no_pulse), len(self.rises), *self.rises]
+                  self.pulses, self.cycles, self.half, int(self.no_pulse), len(self.rises), *self.rises]
         return " ".join(map(str, fields))
 
 
 def clear_of_edges(time):
-    """time in ps moved to at least MARGIN_PS from the nearest rising clock edge."""
-    phase = time % PERIOD_PS
+    """time in ps moved to at least MARGIN_PS from the nearest clock edge, rising or falling."""
+    half = PERIOD_PS // 2
+    phase = time % half
     if phase < MARGIN_PS:
         return time + MARGIN_PS - phase
-    if phase > PERIOD_PS - MARGIN_PS:
-        return time - (phase - (PERIOD_PS - MARGIN_PS))
+    if phase > half - MARGIN_PS:
+        return time - (phase - (half - MARGIN_PS))
     return time
 
 
 def expected(rises):
-    """The model's N, n and no_pulse for rises in ps after the clock edge at which frc falls."""
+    """The model's N, n, h and no_pulse for rises in ps after the clock edge at which frc falls."""
     return model.counts([1e-12 * time for time in rises])
 
 
@@ -82,10 +84,10 @@ def make_case(tag, current, parameters, start, reset=-1, keep=()):
     width = round(1e12 * parameters.t_p)
     if any(later - earlier <= width for earlier, later in zip(rises, rises[1:])) or rises and rises[0] <= 0:
         raise CaseError(f"{tag}: the reset pulses overlap or come before frc falls")
-    pulses, cycles, no_pulse = expected(rises)
+    pulses, cycles, half, no_pulse = expected(rises)
     if reset >= (WINDOW_CYCLES + cycles) * PERIOD_PS:
         raise CaseError(f"{tag}: rst_n falls after the conversion has ended")
-    return Case(tag, current, start, reset, width, rises, pulses, cycles, no_pulse)
+    return Case(tag, current, start, reset, width, rises, pulses, cycles, half, no_pulse)
 
 
 def placed(target, index, parameters):
@@ -139,8 +141,10 @@ def cases(seed=SEED):
         shifted = replace(smallest, frc_delay=phase * 12.5e-9)
         found.append(make_case("full_scale_x10", 10 * FULL_SCALE, shifted, next(starts)))
 
-    # a reset on both sides of the last counted edge and of INT falling
-    for cycles in (196.98, 197, 197.02, 197.5, 198, 198.5, 198.98, 199, 199.02, 199.5, 200):
+    # a reset on both sides of the last counted edge, of INT falling and of
+    # the falling edges between them
+    for cycles in (196.98, 197, 197.02, 197.48, 197.5, 197.52, 197.98, 198, 198.02, 198.48, 198.5, 198.52,
+                   198.98, 199, 199.02, 199.48, 199.5, 199.52, 200):
         target = round(cycles * PERIOD_PS)
         for index in (0, 3, 20):
             parameters = varied(generator)

@@ -12,9 +12,10 @@ leaves the residue r, so the period is
 
 and the first interval after the forced reset, which carries no residue, is
 P - r / I.  I is the photocurrent plus the input leakage.  The logic counts the
-resets N that rise before the window closes and then the clock cycles n to the
-next one, and the fused code is Tc (N + 1) / (Tc + n / f) after the logic's
-fixed latency is removed.
+resets N that rise before the window closes, then the clock cycles n to the
+next one and the half cycle h in which it came, and the fused code is
+Tc (N + 1) / (Tc + (n + h/2) / f) once the logic's fixed latency is removed
+and the rounding centred.
 """
 
 import math
@@ -183,18 +184,23 @@ def reset_times(current, parameters, stop):
 
 
 def counts(resets):
-    """N, n and no_pulse that the logic gives for resets timed from the clock edge at which frc falls.
+    """N, n, h and no_pulse that the logic gives for resets timed from the clock edge at which frc falls.
 
     A reset rising within a clock period before edge k is sampled there and
-    reaches the counters CAPTURE_LATENCY edges later.
+    reaches the counters CAPTURE_LATENCY edges later.  h is 1 where the reset
+    that ends n rose after the falling edge half a period before its edge k,
+    and 0 where n saturates.  A reset exactly at an edge is sampled there.
     """
     period = 1 / CLOCK_HZ
-    sampled = [math.ceil(time / period - 1e-9) for time in resets]
-    pulses = sum(edge <= WINDOW_LAST_EDGE for edge in sampled)
-    later = [edge for edge in sampled if edge > WINDOW_LAST_EDGE]
-    if not later or later[0] - WINDOW_LAST_EDGE - 1 > COUNT_MAX:
-        return min(pulses, COUNT_MAX), COUNT_MAX, True
-    return min(pulses, COUNT_MAX), later[0] - WINDOW_LAST_EDGE - 1, False
+    sampled = [(math.ceil(time / period - 1e-9), math.ceil(2 * time / period - 1e-9)) for time in resets]
+    pulses = min(sum(edge <= WINDOW_LAST_EDGE for edge, _ in sampled), COUNT_MAX)
+    later = [(edge, half_edge) for edge, half_edge in sampled if edge > WINDOW_LAST_EDGE]
+    if not later or later[0][0] - WINDOW_LAST_EDGE - 1 > COUNT_MAX:
+        return pulses, COUNT_MAX, 0, True
+    edge, half_edge = later[0]
+    cycles = edge - WINDOW_LAST_EDGE - 1
+    half = int(half_edge == 2 * edge and cycles != COUNT_MAX)
+    return pulses, cycles, half, False
 
 
 @dataclass
@@ -202,12 +208,13 @@ class Prediction:
     current: float
     pulses: int
     cycles: int
+    half: int
     no_pulse: bool
     true_elapsed: float  # frc falling to reset N + 1, s
 
     @property
     def code(self):
-        return 0.0 if self.no_pulse else fused_code(self.pulses, self.cycles)
+        return 0.0 if self.no_pulse else fused_code(self.pulses, self.cycles, self.half)
 
     @property
     def exact_code(self):
@@ -215,12 +222,12 @@ class Prediction:
 
 
 def predict(current, parameters):
-    """N, n and the elapsed time that sets the fused code."""
+    """N, n, h and the elapsed time that sets the fused code."""
     horizon = WINDOW_S + (COUNT_MAX + WINDOW_CYCLES) / CLOCK_HZ
     resets = reset_times(current, parameters, horizon)
-    pulses, cycles, no_pulse = counts(resets)
+    pulses, cycles, half, no_pulse = counts(resets)
     elapsed = math.inf if no_pulse else resets[pulses] - parameters.frc_delay
-    return Prediction(current, pulses, cycles, no_pulse, elapsed)
+    return Prediction(current, pulses, cycles, half, no_pulse, elapsed)
 
 
 def line_error(parameters, current, exact=True):
@@ -307,7 +314,7 @@ def report(parameters, currents):
     lines = [f"{name} = {value:.6g}" for name, value in describe(parameters).items()]
     for current in currents:
         prediction = predict(current, parameters)
-        lines.append(f"{1e9 * current:g} nA: N = {prediction.pulses}, n = {prediction.cycles}, "
+        lines.append(f"{1e9 * current:g} nA: N = {prediction.pulses}, n = {prediction.cycles}, h = {prediction.half}, "
                      f"code {prediction.code:.5g}, exact {prediction.exact_code:.5g}, "
                      f"line error {100 * worst_line_error(parameters, current):+.3f}% at worst")
         for term, share in breakdown(parameters, current).items():

@@ -20,12 +20,12 @@ V_TH = 1.2
 
 
 def ideal_counts(period, shift=0.0):
-    """N and n that an ideal logic gives for resets every period after frc falls."""
+    """N, n and h that an ideal logic gives for resets every period after frc falls."""
     edges = [FRC_FALL + k * period - shift for k in range(1, 40)]
     pulses = sum(edge < INT_FALL for edge in edges)
     elapsed = edges[pulses] - FRC_FALL
-    cycles = round((elapsed - fusion.WINDOW_S) * fusion.CLOCK_HZ + 1 + fusion.CAPTURE_LATENCY - 0.5)
-    return pulses, cycles, edges
+    halves = round(2 * ((elapsed - fusion.WINDOW_S) * fusion.CLOCK_HZ + 1 + fusion.CAPTURE_LATENCY - 0.25))
+    return pulses, halves // 2, halves % 2, edges
 
 
 def piecewise(points, moments):
@@ -57,7 +57,7 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
     moments = {round(k * step, 15) for k in range(int(stop / step) + 1)}
     columns = {}
     for suffix, period in periods.items():
-        pulses, cycles, edges = ideal_counts(period, (shifts or {}).get(suffix, 0.0))
+        pulses, cycles, half, edges = ideal_counts(period, (shifts or {}).get(suffix, 0.0))
         done_at = edges[pulses] + 4 * CLOCK
         high = [(0.0, FRC_FALL + PULSE_WIDTH)] + [(edge, edge + PULSE_WIDTH) for edge in edges] + [(done_at - CLOCK, stop)]
         for start, end in high:
@@ -66,7 +66,7 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
         natural = [edge for edge in edges if edge < done_at - CLOCK]
         openings = [FRC_FALL + PULSE_WIDTH] + [edge + PULSE_WIDTH for edge in natural]
         moments |= set(natural) | set(openings) | {edge - CROSSING for edge in natural}
-        columns[suffix] = (pulses, cycles, high, done_at, ramps(openings, natural, stop))
+        columns[suffix] = (pulses, cycles, half, high, done_at, ramps(openings, natural, stop))
     time = sorted(moment for moment in moments if 0 <= moment <= stop)
 
     def level(moment, start, end, top):
@@ -79,7 +79,7 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
         return top * share
 
     table = {"time": time, "v(vth)": [V_TH] * len(time)}
-    for suffix, (pulses, cycles, high, done_at, out) in columns.items():
+    for suffix, (pulses, cycles, half, high, done_at, out) in columns.items():
         table[f"v(pulse_{suffix})"] = [max(level(t, a, b, VDD) for a, b in high) for t in time]
         table[f"v(xch_{suffix}.xcore.rst)"] = table[f"v(pulse_{suffix})"]
         table[f"v(xch_{suffix}.out)"] = piecewise(out, time)
@@ -89,6 +89,7 @@ def waveform(periods, currents=None, stop=22e-6, step=5e-9, shifts=None):
         table[f"v(no_pulse_{suffix})"] = [0.0] * len(time)
         table[f"v(count_pulses_{suffix})"] = [pulses if t > INT_FALL else 0.0 for t in time]
         table[f"v(count_cycles_{suffix})"] = [cycles if t > done_at - CLOCK else 0.0 for t in time]
+        table[f"v(half_cycle_{suffix})"] = [half if t > done_at - CLOCK else 0.0 for t in time]
         if currents:
             table[f"i(vdd_{suffix})"] = [-currents[suffix]] * len(time)
     return table
@@ -108,15 +109,19 @@ def ideal_period(current, packet=30e-15, dead=37e-9):
 # equations
 
 def test_fused_code_known_value():
-    # n = 103 puts reset N+1 at 10 us + (103 - 1 - 2 + 0.5) cycles = 15.025 us
+    # n = 103 puts reset N+1 at 10 us + (103 - 1 - 2 + 1/4) cycles = 15.0125 us, and h = 1
+    # half a cycle later
     assert fusion.CAPTURE_LATENCY == 2
-    assert fusion.elapsed_time(103) == pytest.approx(15.025e-6)
-    assert fusion.fused_code(0, 103) == pytest.approx(10 / 15.025)
-    assert fusion.fused_code(7, 103) == pytest.approx(80 / 15.025)
+    assert fusion.elapsed_time(103, 0) == pytest.approx(15.0125e-6)
+    assert fusion.elapsed_time(103, 1) == pytest.approx(15.0375e-6)
+    assert fusion.fused_code(0, 103, 0) == pytest.approx(10 / 15.0125)
+    assert fusion.fused_code(7, 103, 1) == pytest.approx(80 / 15.0375)
 
 
-def test_elapsed_time_grows_with_cycles():
-    assert fusion.elapsed_time(11) - fusion.elapsed_time(10) == pytest.approx(CLOCK)
+def test_elapsed_time_grows_by_half_cycles():
+    assert fusion.elapsed_time(10, 1) - fusion.elapsed_time(10, 0) == pytest.approx(CLOCK / 2)
+    assert fusion.elapsed_time(11, 0) - fusion.elapsed_time(10, 1) == pytest.approx(CLOCK / 2)
+    assert fusion.elapsed_time(11, 0) - fusion.elapsed_time(10, 0) == pytest.approx(CLOCK)
 
 
 def test_line_error_order_and_sign():
@@ -142,13 +147,13 @@ def test_crossings_rising_and_falling():
 
 
 def test_rounding_extremes_bracket_the_true_error():
-    fit = fusion.Conversion(5e-9, 1, 0, 0.0, [6e-6, 12.05e-6])
-    conversion = fusion.Conversion(20e-9, 6, 0, 0.0, [1.537e-6 * k for k in range(1, 9)])
+    fit = fusion.Conversion(5e-9, 1, 0, 0, 0.0, [6e-6, 12.05e-6])
+    conversion = fusion.Conversion(20e-9, 6, 0, 0, 0.0, [1.537e-6 * k for k in range(1, 9)])
     true = fusion.line_error(conversion.true_code, 20e-9, fit.true_code)
     extremes = fusion.rounding_extremes(conversion, fit)
     assert min(extremes) < true < max(extremes)
-    # each end moves by about two half cycles of the 5 nA and 20 nA intervals
-    spread = 0.5 * CLOCK * (1 / conversion.true_elapsed + 1 / fit.true_elapsed)
+    # each end moves by two quarter cycles over its interval, in both conversions
+    spread = 0.25 * CLOCK * (1 / conversion.true_elapsed + 1 / fit.true_elapsed)
     assert max(extremes) - min(extremes) == pytest.approx(2 * spread, rel=0.05)
 
 
@@ -166,14 +171,14 @@ def test_channel_run_with_known_periods(tmp_path):
     figures = fusion.channel_figures(table, VDD)
 
     assert figures["code_5n_true"] == pytest.approx(fusion.WINDOW_S / periods["b"], rel=1e-4)
-    assert figures["code_5n"] == pytest.approx(fusion.WINDOW_S / periods["b"], rel=0.006)
+    assert figures["code_5n"] == pytest.approx(fusion.WINDOW_S / periods["b"], rel=0.003)
     assert figures["pulses_20n"] == 6
     assert figures["pulses_2n"] == 0
     # dead time costs (30 fC + 5 nA x 37 ns) / (30 fC + 20 nA x 37 ns) - 1 at 20 nA
     expected = (30e-15 + 5e-9 * 37e-9) / (30e-15 + 20e-9 * 37e-9) - 1
     assert figures["err_20n_low_pct"] < 100 * expected < figures["err_20n_high_pct"]
     assert abs(figures["err_20n_pct"]) >= abs(100 * expected)
-    assert figures["err_20n_pct"] == pytest.approx(100 * expected, abs=0.6)
+    assert figures["err_20n_pct"] == pytest.approx(100 * expected, abs=0.3)
     assert figures["pulse_err_2n_pct"] == pytest.approx(-100)
     assert figures["idd_20n_ua"] == pytest.approx(151)
     assert figures["dead_ns"] == pytest.approx(37, abs=0.5)
@@ -186,8 +191,8 @@ def test_channel_run_with_known_periods(tmp_path):
 
 
 def test_dead_time_and_packet_from_two_currents():
-    fit = fusion.Conversion(5e-9, 1, 0, 0.0, [ideal_period(5e-9) * k for k in (1, 2)])
-    fast = fusion.Conversion(20e-9, 6, 0, 0.0, [ideal_period(20e-9) * k for k in range(1, 9)])
+    fit = fusion.Conversion(5e-9, 1, 0, 0, 0.0, [ideal_period(5e-9) * k for k in (1, 2)])
+    fast = fusion.Conversion(20e-9, 6, 0, 0, 0.0, [ideal_period(20e-9) * k for k in range(1, 9)])
     packet, dead = fusion.dead_time(fit, fast)
     assert packet == pytest.approx(30e-15, rel=1e-9)
     assert dead == pytest.approx(37e-9, rel=1e-9)
@@ -263,9 +268,22 @@ def test_residue_from_the_first_two_intervals(tmp_path):
 
 
 def test_no_two_intervals_fails():
-    conversion = fusion.Conversion(5e-9, 1, 0, 1e-6, [7e-6], [1.025e-6, 7.025e-6])
+    conversion = fusion.Conversion(5e-9, 1, 0, 0, 1e-6, [7e-6], [1.025e-6, 7.025e-6])
     with pytest.raises(fusion.RunError, match="two whole intervals"):
         fusion.first_intervals(conversion)
+
+
+def test_code_within_a_quarter_cycle_for_either_half():
+    halves = set()
+    for step in range(8):
+        period = ideal_period(20e-9) + step * CLOCK / 8
+        table = waveform({"a": period})
+        figures = fusion.channel_mc_figures(table, VDD)
+        conversion = fusion.read_conversion(table, "a", 20e-9, VDD)
+        halves.add(conversion.half)
+        bound = 0.25 * CLOCK / conversion.true_elapsed
+        assert abs(figures["code_20n"] / figures["code_20n_true"] - 1) <= 1.001 * bound
+    assert halves == {0, 1}
 
 
 def test_channel_mc_run(tmp_path):
@@ -273,7 +291,7 @@ def test_channel_mc_run(tmp_path):
     folder = write(waveform({"a": period}), tmp_path)
     figures = fusion.channel_mc_figures(fusion.read_table(folder / fusion.TABLE), VDD)
     assert figures["code_20n_true"] == pytest.approx(fusion.WINDOW_S / period, rel=1e-4)
-    assert figures["code_20n"] == pytest.approx(fusion.WINDOW_S / period, rel=0.006)
+    assert figures["code_20n"] == pytest.approx(fusion.WINDOW_S / period, rel=0.003)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -315,10 +333,18 @@ def test_conversion_without_done_fails(tmp_path):
         fusion.channel_mc_figures(table, VDD)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("name", ["count_cycles_a", "half_cycle_a"])
+def test_missing_column_fails(name):
     table = waveform({"a": ideal_period(20e-9)})
-    del table["v(count_cycles_a)"]
-    with pytest.raises(fusion.RunError, match="count_cycles_a"):
+    del table[f"v({name})"]
+    with pytest.raises(fusion.RunError, match=name):
+        fusion.channel_mc_figures(table, VDD)
+
+
+def test_half_cycle_that_is_no_bit_fails():
+    table = waveform({"a": ideal_period(20e-9)})
+    table["v(half_cycle_a)"][-1] = 2.0
+    with pytest.raises(fusion.RunError, match="no bit"):
         fusion.channel_mc_figures(table, VDD)
 
 

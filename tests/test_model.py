@@ -43,14 +43,34 @@ def test_residue_lengthens_every_period_but_the_first():
 def test_counts_follow_the_capture_latency():
     period = 1 / fusion.CLOCK_HZ
     # resets sampled at edges 10 and 197 go into N, the one at edge 198 ends n at 0
-    assert model.counts([9.5 * period, 196.5 * period, 197.5 * period]) == (2, 0, False)
-    assert model.counts([9.5 * period, 197.5 * period + 30 * period]) == (1, 30, False)
-    assert model.counts([]) == (0, model.COUNT_MAX, True)
+    assert model.counts([9.5 * period, 196.5 * period, 197.5 * period]) == (2, 0, 0, False)
+    assert model.counts([9.5 * period, 197.5 * period + 30 * period]) == (1, 30, 0, False)
+    assert model.counts([]) == (0, model.COUNT_MAX, 0, True)
+
+
+def test_half_cycle_splits_the_period_at_the_falling_edge():
+    period = 1 / fusion.CLOCK_HZ
+    assert model.counts([197.4 * period]) == (0, 0, 0, False)
+    assert model.counts([197.6 * period]) == (0, 0, 1, False)
+    assert model.counts([198 * period]) == (0, 0, 1, False)
+    assert model.counts([198.2 * period]) == (0, 1, 0, False)
+    # a reset exactly at the falling edge is sampled there
+    assert model.counts([197.5 * period]) == (0, 0, 0, False)
+
+
+def test_half_cycle_is_zero_where_n_saturates():
+    period = 1 / fusion.CLOCK_HZ
+    last = (model.WINDOW_LAST_EDGE + 1 + model.COUNT_MAX) * period
+    assert model.counts([last]) == (0, model.COUNT_MAX, 0, False)
+    assert model.counts([last + 0.5 * period]) == (0, model.COUNT_MAX, 0, True)
 
 
 def test_quantized_code_matches_the_fusion_elapsed_time():
-    prediction = model.predict(5e-9, model.NOMINAL)
-    assert abs(fusion.elapsed_time(prediction.cycles) - prediction.true_elapsed) <= 0.5 / fusion.CLOCK_HZ
+    for current in (2e-9, 5e-9, 20e-9):
+        for delay in (0.0, 12e-9, 31e-9, 44e-9):
+            prediction = model.predict(current, replace(model.NOMINAL, t_d=model.NOMINAL.t_d + delay))
+            elapsed = fusion.elapsed_time(prediction.cycles, prediction.half)
+            assert abs(elapsed - prediction.true_elapsed) <= 0.25 / fusion.CLOCK_HZ + 1e-15
 
 
 def test_dark_channel_saturates():
