@@ -10,6 +10,9 @@ create_clock -name pulse -period 40 [get_ports pulse]
 # which the logic makes safe by holding pulse high (frc) through reset.
 set_clock_groups -asynchronous -group clk -group pulse
 
+# The falling edge synchroniser runs on clk itself, so its hop into the rising
+# edge flops is timed as a half-cycle path, which is meant, and takes no exception.
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
