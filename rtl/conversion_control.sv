@@ -66,9 +66,9 @@ module conversion_control (
     end
 
     // gray and start synchronisers
-    // gray_fall takes the falling edge sample half a cycle after it settles, so
-    // at every rising edge it holds the pulse count of the falling edge between
-    // the two rising samples that set pulses_last and pulses_seen.
+    // gray_fall moves the falling edge sample to the rising edge, so at each
+    // rising edge it holds the count taken half a cycle after pulses_last and
+    // half a cycle before pulses_seen.
     logic [2:0] gray_meta;
     logic [2:0] gray_sync;
     logic [2:0] gray_fall;
@@ -104,7 +104,7 @@ module conversion_control (
     assign increment = pulses_seen - pulses_last;
     assign start_edge = start_pipe[1] & ~start_last;
 
-    // the first new pulse came after the falling edge
+    // no new pulse by the falling edge
     assign late_half = pulses_fall == pulses_last;
 
     // conversion sequence
