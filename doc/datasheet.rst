@@ -1,13 +1,13 @@
 epiresidualcount readout channel
 ================================
 
-The channel converts the photocurrent of one element of a 256-element InGaAs line sensor into a code, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the current on a 50 fF MIM capacitor, and a comparator and one-shot reset it for about 25 ns each time its output reaches 1.2 V. Each reset removes one packet of about 30 fC from the 0.6 V reset level. The control logic counts the resets N during a window of Tc = 10 us (200 cycles of a 20 MHz clock) and then counts the clock cycles n from the end of the window to the next reset. The fused code is the number of packets per window, as the logic's counts give it:
+The channel converts the photocurrent of one element of a 256-element InGaAs line sensor into a code, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the current on a 50 fF MIM capacitor, and a comparator and one-shot reset it for about 25 ns each time its output reaches 1.2 V. Each reset removes one packet of about 30 fC from the 0.6 V reset level. The control logic counts the resets N during a window of Tc = 10 us (200 cycles of a 20 MHz clock) and then counts the clock cycles n from the end of the window to the next reset, with the half-cycle bit h for the half of the last cycle in which it came. The fused code is the number of packets per window, as the logic's counts give it:
 
-    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n - D + 1/2) / f
+    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n + h/2 - D + 1/4) / f
 
-T is the time from frc falling to reset N + 1, and D = 2 cycles is the logic's capture latency. D takes off the cycles that n keeps counting while a reset passes the capture, and the half cycle centres the clock rounding of T. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero while the fused code resolves one clock cycle as 0.33%. Full scale is 20 nA, where the dead time of each reset sets the departure from the line. The dead time T_d is solved from the mean periods P of the 5 nA and 20 nA channels as P = Q0 / I + T_d, where Q0 is the packet.
+T is the time from frc falling to reset N + 1. The half-cycle bit h is set when a second synchroniser on the falling clock edge shows that this reset came in the later half of its clock period, D = 2 cycles takes off the capture latency that n counts while the reset passes the synchroniser, and the quarter cycle centres the rounding of T, which then stays within a quarter cycle (12.5 ns). At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero while the fused code resolves half a clock cycle as 0.17%. Full scale is 20 nA, where the dead time of each reset sets the departure from the line. The dead time T_d is solved from the mean periods P of the 5 nA and 20 nA channels as P = Q0 / I + T_d, where Q0 is the packet.
 
-A conversion starts on a rising edge of start, which is taken once frc has been high for four cycles. INT rises at a clock edge, frc falls one cycle later and releases the reset switch, and the logic counts for 200 cycles. It then counts cycles until the next reset, raises frc to hold the switch closed and asserts done. N and n stay valid until the next start.
+A conversion starts on a rising edge of start, which is taken once frc has been high for four cycles. INT rises at a clock edge, frc falls one cycle later and releases the reset switch, and the logic counts for 200 cycles. It then counts cycles until the next reset, raises frc to hold the switch closed and asserts done. N, n and h stay valid until the next start.
 
 Ports
 -----
@@ -78,7 +78,7 @@ The analog channel is ``cells/channel.spice`` (bias, OTA and the drawn core). It
    * - done
      - out
      - 1
-     - N and n are valid
+     - N, n and h are valid
    * - count_pulses
      - out
      - 16
@@ -87,6 +87,10 @@ The analog channel is ``cells/channel.spice`` (bias, OTA and the drawn core). It
      - out
      - 16
      - n, saturating at 65535
+   * - half_cycle
+     - out
+     - 1
+     - h, set where the reset that ended n came after the falling clock edge, 0 where n saturates
    * - no_pulse
      - out
      - 1
@@ -232,6 +236,8 @@ The figures come from the CI run of commit 6e53ad4 (``bash .ci/run`` on a clean 
 
 The 2 nA and 20 nA errors are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, so a chip whose resets fall at another clock phase stays within them. The errors of the logic's own code at 20 nA are -2.52% at tt and -2.49% at ss_cold and ff_hot.
 
+These figures predate the half-cycle bit h. With h the clock rounding of T stays within a quarter cycle, which assumes a clock of 50% duty. A falling edge that is off the middle of the period by a share d of it widens the bound to (1/4 + d) of a cycle. At tt, ``make channel`` on commit f04288d gives a 20 nA error of -2.32% for the logic's own code and -2.66% to -2.26% with the clock roundings at their bound, against -2.86% at worst without h, and +1.24% at worst at 2 nA. The other corners have not been run with h.
+
 The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion. The dead time is 58.3 ns at tt, 65.8 ns at ss_cold and 46.4 ns at ff_hot in the CI run of commit 6e53ad4. Its parts were taken at tt alone, by ``make channel`` on a clean clone of commit 6d9234d with an empty HOME.
 
 .. list-table::
@@ -367,14 +373,14 @@ The comparator's input noise is about 300 uV rms (268 uV at ff_hot), taken from 
 Supply current and area
 -----------------------
 
-The analog supply draws 159.0 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 6e53ad4). The same run gives 152.2 uA at ss_cold and 166.0 uA at ff_hot, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. Bias and OTA are not drawn. The control logic, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has 540 instances (69 flip-flops, 4003 um2 of cells) on a die of 9034 um2, with no routing violation, a setup slack of 29.37 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.147 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate.
+The analog supply draws 159.0 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 6e53ad4). The same run gives 152.2 uA at ss_cold and 166.0 uA at ff_hot, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow`` on commit f04288d), has 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2, with no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
 
 .. image:: core_layout.png
 
 Linearity from the model
 ------------------------
 
-``make linearity`` takes the parameters of the CI run of commit 6e53ad4 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst. CI does not run it.
+``make linearity`` takes the parameters of the CI run of commit 6e53ad4 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst. CI does not run it. The table below was printed before the half-cycle bit, with the rounding bounded by half a cycle, and has not been printed again.
 
 .. list-table::
    :header-rows: 1

@@ -1,10 +1,10 @@
 # epiresidualcount
 
-epiresidualcount is a pulse-frequency-modulation readout channel with residual-time counting for a 256-element InGaAs linear spectral sensor, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the detector's photocurrent on a 50 fF MIM feedback capacitor. Each time its output reaches the 1.2 V threshold, a one-shot closes the reset switch for about 25 ns and removes a packet of Cf (1.2 V - 0.6 V) = 30 fC. The control logic counts the resets N during a window of Tc = 10 us and then counts the 20 MHz clock cycles n until the next reset. The fused code is the number of packets per window, as the logic's counts give it:
+epiresidualcount is a pulse-frequency-modulation readout channel with residual-time counting for a 256-element InGaAs linear spectral sensor, in SKY130 at 1.8 V. A capacitive transimpedance amplifier (CTIA) integrates the detector's photocurrent on a 50 fF MIM feedback capacitor. Each time its output reaches the 1.2 V threshold, a one-shot closes the reset switch for about 25 ns and removes a packet of Cf (1.2 V - 0.6 V) = 30 fC. The control logic counts the resets N during a window of Tc = 10 us and then counts the 20 MHz clock cycles n until the next reset, and the half-cycle bit h tells in which half of the last cycle it came. The fused code is the number of packets per window, as the logic's counts give it:
 
-    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n - D + 1/2) / f
+    N_out = Tc (N + 1) / T,    T = Tc - 1/f + (n + h/2 - D + 1/4) / f
 
-T is the time from frc falling to reset N + 1, and D = 2 cycles is the logic's capture latency. D takes off the cycles that n keeps counting while a reset passes the capture, and the half cycle centres the clock rounding of T. At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero, while the fused code resolves one clock cycle as 0.33%.
+T is the time from frc falling to reset N + 1. The half-cycle bit h is set when a second synchroniser on the falling clock edge shows that this reset came in the later half of its clock period, D = 2 cycles takes off the capture latency that n counts while the reset passes the synchroniser, and the quarter cycle centres the rounding of T, which then stays within a quarter cycle (12.5 ns). At 2 nA the first reset comes after about 15 us, so a plain pulse count reads zero, while the fused code resolves half a clock cycle as 0.17%.
 
 ```
  detector           +-------------------- core --------------------+
@@ -12,7 +12,7 @@ T is the time from frc falling to reset N + 1, and D = 2 cycles is the logic's c
  I_ph ---+---in-----+--||--+--[TG reset switch]--+                  |
          |          |      |                     |                  |
  vref --(+) OTA ----out----+------------- comparator --- shaper ------- pulse --> control logic
-          folded    |                      ^ vth          |  rst, boost            (count N, n)
+          folded    |                      ^ vth          |  rst, boost            (count N, n, h)
           cascode   +----------------------+--------------+--> switch, OTA boost
           ^ bias                                           frc <------------------ control logic
 ```
@@ -23,7 +23,7 @@ Each command does its own set-up. The ones that simulate the channel build the c
 
 | Command | What it does |
 |---|---|
-| `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) through `signoff sim`, then prints the fused codes `code_2n`, `code_5n` and `code_20n`, their errors against the line, and the dead time with its three parts. `signoff sim` judges every row of the bench at tt, also rows that belong at other corners, and its status is printed beside them. The command fails only when the channel's post script prints no codes. |
+| `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) through `signoff sim`, then prints the fused codes `code_2n`, `code_5n` and `code_20n`, their errors against the line (the logic's own, both clock-rounding extremes and the worst of them), and the dead time with its three parts. `signoff sim` judges every row of the bench at tt, also rows that belong at other corners, and its status is printed beside them. The command fails only when the channel's post script prints no codes. |
 | `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
 | `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
 | `make model` | Runs the model bench at the typical corner: the block runs that give the model's parameters, and the channel at 2, 5, 10 and 20 nA against the model. |
@@ -50,7 +50,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, V
 | shaper | `cells/shaper.spice` | one-shot with a current-starved MIM delay chain, and a boost stage of its own |
 | core | `cells/core.spice` | comparator, shaper, lvt transmission-gate reset switch and Cf, drawn by `layout/core.py` |
 | channel | `cells/channel.spice` | bias, ota and core |
-| control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture and the two 16-bit counters |
+| control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture on both clock edges, the two 16-bit counters and the half-cycle bit |
 | fusion | `epiresidualcount/fusion.py` | fused code and errors against the 5 nA line from a channel run |
 | model | `epiresidualcount/model.py` | behavioural model of the channel: packet, residue, dead time, offsets, noise, the logic's counts and the fused code |
 
@@ -90,6 +90,19 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 
 The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot, with its parts at tt in `doc/datasheet.rst`) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
 
+The half-cycle bit h came after that CI run, whose transfer rows still take the clock rounding within half a cycle. With h, `make channel` at tt on commit f04288d gives the figures below, and `make logic`, `make reset` and `make flow` on the same commit give the logic's rows. The other corners, the model bench and the whole sign-off have not been run with h.
+
+| Figure at tt, with h | Value | Netlist |
+|---|---|---|
+| fused code at 5 nA (code_5n) | 1.4401 | extracted |
+| 20 nA error, logic's own code (err_20n_logic_pct) | -2.32% | extracted |
+| 20 nA error, clock roundings at their bound (err_20n_low_pct, err_20n_high_pct) | -2.66% to -2.26% | extracted |
+| 20 nA error, worst (err_20n_pct) | -2.66% | extracted |
+| 2 nA error, worst (err_2n_pct) | +1.24% | extracted |
+| logic testbench, 282 conversions (logic_failures, logic_checks) | 0 mismatches | RTL |
+| unknown outputs in the reset test (logic_reset) | 0 | RTL |
+| routing violations, setup slack (slow), hold slack (fast) | 0, 23.81 ns, 0.105 ns | routed |
+
 ## Benches
 
 Every bench but the four commands is a plain ngspice deck in `benches/`. The detector is 10 pF and 4 Gohm between `in` and `vref`, with the photocurrent drawn from `in`. The references come through 1 kohm with 1 nF, the bias current through 20 Mohm with 2 pF, and the clock through 50 ohm with 2 ns edges. rst_n is held low for the first 1 us.
@@ -108,13 +121,13 @@ Every bench but the four commands is a plain ngspice deck in `benches/`. The det
 | startup | settle_us | the core's supply current after a 10 us supply ramp |
 | core_delay | delay_ns | the core alone, out ramped at 0.4 mV/ns through 10 kohm (`signoff/core.toml`) |
 | model (command) | agree_max_pct, err_05n_pct, the model's parameters and its error breakdown | `epiresidualcount/model_bench.py`: the block runs in `benches/model/` and delay, offset and cout at the corner, offset and ota_step over 20 fixed seeds for the sigma terms, then the channel at 2, 5, 10 and 20 nA compared with the model |
-| logic (command) | failures, checks | `benches/logic.sh`: a Verilator testbench (`benches/logic_tb.cpp`) around `rtl/conversion_control.sv`, with pulse trains and expected N, n and done from the model (`epiresidualcount/logic_cases.py`) |
+| logic (command) | failures, checks | `benches/logic.sh`: a Verilator testbench (`benches/logic_tb.cpp`) around `rtl/conversion_control.sv`, with pulse trains and expected N, n, h and done from the model (`epiresidualcount/logic_cases.py`) |
 | reset (command) | unknowns | `benches/reset_tb.sv` in Icarus: unknown output bits during and after reset, through a conversion and a reset in mid-conversion |
 | flow (command) | drc_errors, setup_slack_ns, hold_slack_ns | `flow/run.sh`: the stock OpenROAD flow on sky130_fd_sc_hd, then slack on the routed layout at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate |
 
 In `signoff/channel.toml` the core is a drawn leaf: every bench that contains it simulates the netlist that Magic extracts from `build/gds/core.gds`, with capacitance only. Bias and OTA stay schematic and carry estimated wire loads.
 
-The channel bench writes its waveforms to `channel.dat` in the run folder, and `epiresidualcount/fusion.py` computes the figures from it. The errors at 2 nA and 20 nA are the worst of the logic's own code and of the codes with both clock roundings at either end of their half-cycle bound, taken from the analog reset edges of the same run. A conversion that ends without done fails the run.
+The channel bench writes its waveforms to `channel.dat` in the run folder, and `epiresidualcount/fusion.py` computes the figures from it. The errors at 2 nA and 20 nA are the worst of the logic's own code and of the codes with both clock roundings at either end of their quarter-cycle bound, taken from the analog reset edges of the same run. A conversion that ends without done fails the run.
 
 The dead time T_d is solved from the mean periods P of the 5 nA and 20 nA channels as P = Q0 / I + T_d, where Q0 is the packet. The post script prints it (`dead_ns`) with its three parts, each a mean over the natural resets of the 20 nA conversion:
 
