@@ -307,7 +307,7 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
 
 The model keeps the change of the residue with current as a term of its own, so the dead time solved from its codes is t_d + t_p + T_x plus (r(20 nA) - r(5 nA)) / 15 nA, where r is the residue of a natural reset. Its t_d and t_p are within about 0.3 ns of the crossing-to-switch and switch-closed parts at tt, so the recovery stands for T_x and the residue term.
 
-Every quantized code of the model equals the logic's code at every corner but one: at 2 nA and ss_cold the model's n is one cycle off (0.25%). The model's exact codes are within 0.18% of the transistors' exact codes, taken from the analog reset edges. The input leakage that the bench finds (about -1.2 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by 0.04%.
+Every quantized code of the model equals the logic's code at every corner but one: at 2 nA and ss_cold the model's n is one cycle off (0.25%). The model's exact codes are within 0.18% of the transistors' exact codes, taken from the analog reset edges. With the half-cycle bit the steps are half as large, so a reset that the model places a few ns off lands in the next half cycle more often. The model bench at tt (``make model`` on commit fc12665) then gives the 5 nA and 10 nA codes exactly and the 2 nA and 20 nA codes half a cycle off (-0.15% and -0.23%, model_agree 0.23%), with the exact codes within 0.09%. The other corners have not been run with h. The input leakage that the bench finds (about -1.2 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by 0.04%.
 
 Offsets and mismatch
 --------------------
