@@ -90,7 +90,7 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 
 The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot, with its parts at tt in `doc/datasheet.rst`) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
 
-The half-cycle bit h came after that CI run, whose transfer rows still take the clock rounding within half a cycle. With h, `make channel` at tt on commit f04288d gives the figures below, and `make logic`, `make reset` and `make flow` on the same commit give the logic's rows. The other corners, the model bench and the whole sign-off have not been run with h.
+The half-cycle bit h came after that CI run, whose transfer rows still take the clock rounding within half a cycle. With h, `make channel` at tt on commit f04288d gives the figures below, and `make logic`, `make reset` and `make flow` on the same commit give the logic's rows. The model bench at tt (`make model` on commit fc12665) gives model_agree 0.23% and fused_05n_model +1.17%. The other corners and the whole sign-off have not been run with h.
 
 | Figure at tt, with h | Value | Netlist |
 |---|---|---|
