@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. The table keeps every finding, its fix and the test or run that covers it.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. R19 to R25 come from a reading of the built channel's CI run (commit 20e16e9) and of its delay deck at the five corners that the sign-off now holds. The table keeps every finding, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,38 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - minor
      - The step limit is set from a fit of channel_mc against ota_step on the same seeds.
      - ``make stepfit``, whose results are recorded in ``doc/failures.rst`` under the OTA.
+   * - R19
+     - The reset residue is the difference of two large terms: the input 0.17 mV to 0.43 mV above its final value at the opening, and the boost fading after it. It swings from -2.4% to +5.1% of the packet over the crossings, and because a forced reset leaves about 11 uV, fused_2n reads +3.46% and fused_20n -4.47% at ss, -20 C with low R and C, and +2.53% and -3.58% at ff, 70 C and 1.71 V.
+     - serious
+     - Open. The two crossings are sign-off corners now. A forced reset ending with the natural reset's boost and a boost strong enough to settle the dump were tried and are not in the design, because the boost step they bring breaks code_sigma_20n (``doc/failures.rst``, Equal packets).
+     - The own rows dump_settle (reset_settle's nominal difference between a natural and a forced reset) and residue at every corner, both open in ``signoff/pending``; fused_2n and fused_20n at five corners.
+   * - R20
+     - The comparator's offset reads 4.23 mV against 3 mV, and a third of its variance lies in stages after the input pairs, which no attempt sized for offset.
+     - serious
+     - Every stage sized for offset, with a per-device breakdown, and a 90-sample run recorded.
+     - comp_offset_sigma on the extracted core.
+   * - R21
+     - fused_20n at -2.86%, reset_delay at 14.71 ns and idd_20n at 158.96 uA leave no room for a mend. Dead time at tt is 58.3 ns.
+     - serious
+     - A half-cycle bit h of n halves the clock rounding term (-2.66% at tt). The post script prints the dead time's three parts.
+     - fused_20n, fused_20n_held and fused_2n_held at their corners; ``dead_crossing_ns``, ``dead_closed_ns`` and ``dead_recovery_ns`` printed by every channel run, with tests of their measure.
+   * - R22
+     - The model's residue comes from the channel's own netlist at 5 nA and 20 nA, so model_agree there is partly by construction.
+     - serious
+     - Not mended yet. The residue must come from a block run at no counted current.
+     - model_agree at five corners; listed in ``signoff/pending``.
+   * - R23
+     - The model carries only the comparator's noise and leaves out the CTIA's noise and the kT/C sampled at the opening.
+     - serious
+     - Not mended yet.
+     - Listed in ``signoff/pending``.
+   * - R24
+     - On a clean clone the main command ``make channel`` stops for want of the core's GDS, and then ends in a make error from rows judged at tt that belong to other corners.
+     - serious
+     - ``make channel`` builds the logic library and the core, prints the fused codes and exits 0 when the post script has printed them. CI runs it on its clean checkout.
+     - ``.ci/run``.
+   * - R25
+     - The README's fused-code formula lacks the logic's latency and centring, the README and the datasheet give two dead times, three scripts fall back to paths of this machine, and the OTA repeats 113 unit instances.
+     - minor
+     - One formula and one dead-time definition, errors where PDK_ROOT, FLOW_HOME or PYTHON_EXE is unset, and parallel units as one kit instance with m and mult. The layout scripts are redrawn with the OTA and the bias.
+     - The README and datasheet read at review, ``.ci/run``, and the unchanged nominal figures of ota_step before and after the grouping.

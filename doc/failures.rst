@@ -168,6 +168,32 @@ Late fade at ff_hot with the fourth comparator
 Supply current over its row
    A longer fade and the fourth comparator cut put the channel's supply at 20 nA at 160.6 uA and 161.8 uA at tt. The tail reference now has three units into a diode of w = 1.3, narrower than a tail unit, which sets about the same unit current (static gm 0.816 mS against 0.826 mS) with 1 uA less of reference and about 1.5 uA less in the tail, and the supply is 159.1 uA (commit 4cc973e). A stack of two unit diodes at 2 uA, tried first, raised the unit current by 8% through the upper device's body effect.
 
+Equal packets
+-------------
+
+The first interval of a conversion follows a forced reset, which in the design as built ends without boost and leaves the input within about 10 uV of its final value, while a natural reset leaves it 110 uV to 220 uV away (reset_settle's ``dump_uv`` at the five corners, nominal devices). The own rows dump_settle (at most 13 uV) and residue (within 0.5% of the packet) measure that difference. The attempts below changed the shaper so that boost starts with the reset chain (``go``), which gives a forced reset the same boost and opening as a natural one, and then sized the boost for the dump. Their figures come from reruns of the run folders of commit d923eba, with the OTA replaced and the shaper's delay capacitors resized in the extracted netlist, so the drawn wiring of the old capacitors is kept. The last attempt's mismatch run is ``signoff sim`` on a tree where it is drawn. None of them is in the design, and the reasons follow.
+
+The chain-started boost with the OTA as built
+   The forced reset then gets the same boost as a natural one, but the natural reset still leaves 231 uV, 142 uV, 243 uV, 252 uV and 369 uV more than the forced one (tt, ss_cold, ff_hot, ss_cold_low_rc, ff_hot_low_supply), and the channel at tt reads a residue of +7.9%, fused_2n +4.9% and fused_20n -5.0%. The boost is too weak to settle the dump, and what the old sequence hid behind the fade now shows. Waveforms of the reset at tt showed the cause: when the boost units' source switches close, their channel charge lifts the boost gate line ``gboost`` from 0.61 V to 0.79 V, so the units carry a fraction of their DC current and creep back over 100 ns. The dump then decays with a time constant of 7 ns to 10 ns instead of the 4.9 ns that the boosted loop's 32 MHz crossing gives.
+
+A stiffer boost gate line
+   A PMOS capacitor of 30 um by 20 um (about 5 pF) on ``gboost`` cuts the kick to 68 mV. With three times the boost units (132) and boost held to the opening, the difference falls to 29 uV, 4 uV, 35 uV, 31 uV and 92 uV. The channel at tt then reads a packet of 27.4 fC against 30.9 fC and fused_20n -3.52%, because the boost fades after the opening: the tail falls by about 55 mV, and the input pair's gate capacitance couples about 3 fC of it into the summing node, which the OTA moves onto Cf. Its supply is 165 uA.
+
+Boost faded before the opening
+   With the fade over before the opening the packet is kept (31.0 fC to 32.8 fC), but the static loop (13.5 ns) is left to finish the dump and the change of the input's offset from I/gm_boost to I/gm_static, and the dead time grows to 62.7 ns to 65.2 ns (fused_20n -3.29% and -3.32% at tt).
+
+A two-unit sink diode
+   Half the sink diode and its copy save 8 uA (153.7 uA at tt), but ``gsink`` then follows the fade more slowly, and the input sits 300 uV to 700 uV below its final value at the opening after every reset. The packet falls to 26.9 fC at tt and 20.4 fC at ff_hot_low_supply, where code_5n reads 2.41 against 2.3.
+
+The boosted folding branch out of saturation
+   With 260 boost units the boosted loop at ff_hot_low_supply crossed unity at 20 MHz, slower than with 200. At that corner the boosted branch current reached 115 uA, and the sinks (0.126 V across them against 0.137 V of saturation voltage) and the top mirror (0.13 V against 0.245 V) left saturation. At tt 24% of the boosted signal current is lost into the sinks' output conductance at the folding node and 18% into the input pair's. A smaller copy of the boost into the sink diode (34 of 260 units) keeps 45 MHz at tt and 38 MHz at ff_hot_low_supply, and the copy ratio then sets the sign and size of what the boost's end leaves at the opening (-900 uV to +700 uV over the ratios tried).
+
+Six times the boost, three diode units (best attempt)
+   260 boost units, 32 boost copies into a three-unit sink diode, a fade of about 1.5 ns ending 9 ns before the opening, and delay capacitors of 1.8 um (t_p about 26 ns at tt). The difference reads 10.2 uV, 2.9 uV, 14.3 uV, 16.6 uV and 13.1 uV, the residue +0.01% at tt, +0.20% at ss_cold_low_rc and +0.73% at ff_hot_low_supply, the supply 157.4 uA, and fused_20n -3.10%, -3.58% and -3.95% there. Its boost step is 192.6 uV sigma over 30 samples against the own row's 50 uV, and code_sigma_20n reads 6.4% against 1.5%. A gate-by-gate sensitivity run of the step bench gives the cause: at six times the current the sinks, the top mirror and the folding cascodes are at another inversion level than the pair, so their share of the offset changes between boost and static by about 140 uV, 85 uV and 72 uV a device, and about half of that is still on the input at the opening.
+
+What the attempts show
+   The dump is about 2 mV on 11.2 pF and needs five time constants of C_in/gm, about 3.5 mS of effective transconductance for a 21 ns reset at ff_hot_low_supply, where the reset is shortest because the delay chain's swing follows the supply. An OTA of this kind reaches that only at about six times its static current, where the change of its offset between boost and static is four times what code_sigma_20n allows, and where the end of the boost leaves a charge that only static settling removes, at 13.5 ns a time constant. Settling both within the closed time costs 25 ns to 35 ns of dead time, which the 20 nA row does not afford (-3.1% at tt before that cost), and more static current does not fit the 160 uA row. The rows dump_settle and residue therefore stay open, and the design keeps the reset as built. The fallback that the plan names, INT rising at the first natural reset, changes the specification's conversion and is not taken.
+
 Core layout
 -----------
 
