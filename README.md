@@ -116,7 +116,7 @@ Every bench but the four commands is a plain ngspice deck in `benches/`. The det
 | loop | pm_deg | CTIA loop gain with the switch closed and 10 pF at the input |
 | loop_boost | pm_deg | the same loop with boost held on |
 | ota_step | vos_off_mv, vos_on_mv, step_uv, fold_min_ua | OTA offset with boost off and on at DC, and its smallest folding-branch current |
-| reset_settle | err_uv | input node at the reset switch opening against its value 300 ns later, 20 nA |
+| reset_settle | dump_uv, err_uv | input node at the reset switch opening against its value 300 ns later, 20 nA: after the forced reset, after the first and second natural resets, and the first natural less the forced one (`dump_uv`) |
 | cout | c_out_ff | capacitance of the integrator output with the OTA and core in place, at 0.6, 0.9 and 1.15 V |
 | startup | settle_us | the core's supply current after a 10 us supply ramp |
 | core_delay | delay_ns | the core alone, out ramped at 0.4 mV/ns through 10 kohm (`signoff/core.toml`) |
