@@ -42,7 +42,7 @@ core: build/gds/core.gds
 # nominal; every log is kept and a failed run does not stop the others. The
 # offset bench is left out, because its trip point is a mismatch figure.
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_high_rc
-CROSSING_BENCHES := loop loop_boost ota_step delay startup cout channel
+CROSSING_BENCHES := loop loop_boost ota_step delay reset_settle startup cout channel
 
 crossings: cosim build/gds/core.gds
 	rm -rf build/crossings
