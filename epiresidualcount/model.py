@@ -8,14 +8,15 @@ where v_start is the integrator output after a forced reset and the OTA's
 finite gain A0 makes the input node take its share.  A natural reset also
 leaves the residue r, so the period is
 
-    P = (Q0 + r) / I + T_d,     T_d = t_d + t_p + T_x,     T_x = C_in C_o / (Cf gm),
+    P = (Q0 + r) / I + t_r,     t_r = t_d + t_p + T_x,     T_x = C_in C_o / (Cf gm),
 
 and the first interval after the forced reset, which carries no residue, is
-P - r / I.  I is the photocurrent plus the input leakage.  The logic counts the
+P - r / I.  The residue changes with current, so the dead time solved from the
+5 nA and 20 nA periods is t_r + (r(20 nA) - r(5 nA)) / 15 nA.  I is the photocurrent plus the input leakage.  The logic counts the
 resets N that rise before the window closes, then the clock cycles n to the
 next one and the half cycle h in which it came, and the fused code is
-Tc (N + 1) / (Tc + (n + h/2) / f) once the logic's fixed latency is removed
-and the rounding centred.
+Tc (N + 1) / T with T = Tc - 1/f + (n + h/2 - D + 1/4) / f, which removes the
+logic's capture latency D and centres the rounding.
 """
 
 import math
@@ -75,14 +76,14 @@ class Parameters:
         return self.c_in * self.c_out / (self.cf * self.gm)
 
     @property
-    def dead_time(self):
+    def reset_time(self):
         return self.t_d + self.t_p + self.handover
 
     def residue_at(self, current):
         return self.residue + self.residue_slope * (current - FIT_CURRENT)
 
     def period(self, current):
-        return (self.packet + self.residue_at(current)) / (current + self.leakage) + self.dead_time
+        return (self.packet + self.residue_at(current)) / (current + self.leakage) + self.reset_time
 
     def first_interval(self, current):
         """Clock edge of frc falling to the first reset, which follows a forced reset without residue."""
@@ -248,7 +249,7 @@ def describe(parameters):
     return {"packet_fc": 1e15 * parameters.packet,
             "swing_mv": 1e3 * (parameters.v_trip + parameters.comp_offset - parameters.v_start),
             "handover_ns": 1e9 * parameters.handover,
-            "dead_time_ns": 1e9 * parameters.dead_time,
+            "reset_time_ns": 1e9 * parameters.reset_time,
             "residue_pct": 100 * parameters.residue / parameters.packet}
 
 
