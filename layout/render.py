@@ -4,7 +4,11 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("error: PDK_ROOT is not set, so the kit's layer properties cannot be found")
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if not os.path.isfile(PROPERTIES):
+    sys.exit(f"error: no layer properties at {PROPERTIES}")
 
 gds, png = sys.argv[1:3]
 view = lay.LayoutView()
