@@ -191,6 +191,33 @@ The boosted folding branch out of saturation
 Six times the boost, three diode units (best attempt)
    260 boost units, 32 boost copies into a three-unit sink diode, a fade of about 1.5 ns ending 9 ns before the opening, and delay capacitors of 1.8 um (t_p about 26 ns at tt). The difference reads 10.2 uV, 2.9 uV, 14.3 uV, 16.6 uV and 13.1 uV, the residue +0.01% at tt, +0.20% at ss_cold_low_rc and +0.73% at ff_hot_low_supply, the supply 157.4 uA, and fused_20n -3.10%, -3.58% and -3.95% there. Its boost step is 192.6 uV sigma over 30 samples against the own row's 50 uV, and code_sigma_20n reads 6.4% against 1.5%. A gate-by-gate sensitivity run of the step bench gives the cause: at six times the current the sinks, the top mirror and the folding cascodes are at another inversion level than the pair, so their share of the offset changes between boost and static by about 140 uV, 85 uV and 72 uV a device, and about half of that is still on the input at the opening.
 
+Boost size against the boost step
+   With the best attempt's fade, timing and diode, and the boost copy kept at 32 for 260 units, the largest difference over the five corners and the boost step sigma at tt (30 samples) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Boost units
+        - Largest difference
+        - Boost step sigma
+      * - 66
+        - 159 uV (ff_hot_low_supply)
+        - 157 uV
+      * - 100
+        - 90 uV
+        - 186 uV
+      * - 132
+        - 51 uV
+        - 177 uV
+      * - 200
+        - 37 uV
+        - 140 uV
+      * - 260
+        - 17 uV
+        - 193 uV
+
+   The step stays at 140 uV or more at every size, because the copy into the sink diode no longer scales every branch by the pair's factor. Scaling the copy with the pair (36 for 260 units) sends the boosted branch to 106 uA, where the sinks and the top mirror approach triode, and the step rises to 682 uV. The design as built scales every current by 1.8 and has a step of 32 uV.
+
 What the attempts show
    The dump is about 2 mV on 11.2 pF and needs five time constants of C_in/gm, about 3.5 mS of effective transconductance for a 21 ns reset at ff_hot_low_supply, where the reset is shortest because the delay chain's swing follows the supply. An OTA of this kind reaches that only at about six times its static current, where the change of its offset between boost and static is four times what code_sigma_20n allows, and where the end of the boost leaves a charge that only static settling removes, at 13.5 ns a time constant. Settling both within the closed time costs 25 ns to 35 ns of dead time, which the 20 nA row does not afford (-3.1% at tt before that cost), and more static current does not fit the 160 uA row. The rows dump_settle and residue therefore stay open, and the design keeps the reset as built. The fallback that the plan names, INT rising at the first natural reset, changes the specification's conversion and is not taken.
 
