@@ -13,7 +13,7 @@ xsu vdda pa b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 
 * complementary self-biased stage
 xpt ps b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.66 l=1.5 ad=1.0614 as=1.0614 pd=7.9 ps=7.9 $ self-biased tail, 1.22 times the fourth cut for gain and speed of o
-xp1 b pa ps vdda sky130_fd_pr__pfet_01v8_lvt w=1.41 l=4.24 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 $ twice the area at the same w/l, which halves its share and keeps pb fast
+xp1 b pa ps vdda sky130_fd_pr__pfet_01v8_lvt w=1.41 l=4.24 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 $ twice the area at the same w/l, so its share halves while its gm stays low
 xp2 o pb ps vdda sky130_fd_pr__pfet_01v8_lvt w=1.41 l=4.24 ad=0.4089 as=0.4089 pd=3.4 ps=3.4 $ matched to xp1
 xn1 k1 inn ns vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um2 in 3 um fingers, where the kit's narrow-width term is small
 xn2 k2 inp ns vssa sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xn1
@@ -21,8 +21,8 @@ xnt ns b vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=2 ad=0.1769 as=0.1769 pd=1.8
 
 * The cascodes keep the swing of o off the drain of xn2, so out carries no
 * Miller charge from the first stage's gain. Their gate is the pmos pair's
-* source, about 1.5 V at every corner, which leaves 0.3 V across the pair,
-* so their own mismatch is divided by the pair's gain.
+* source, 1.52 V to 1.65 V over the corners, which leaves 0.23 V to 0.36 V
+* across the pair, so their own mismatch is divided by the pair's gain.
 xc1 b ps k1 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode, gm near the pair's, since a wider one slowed o by 1 ns
 xc2 o ps k2 vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xc1
 

@@ -18,6 +18,8 @@ MATCHED = [("xcmp/xf1", "xcmp/xf2"), ("xcmp/xs1", "xcmp/xs2"), ("xcmp/xp1", "xcm
 # pairs after the first gain stage go without end dummies, because their mismatch is
 # divided by that gain and the dummies doubled the length of the fast nets
 UNGUARDED = ["xcmp/xa2", "xcmp/xl2a", "xcmp/xa4", "xcmp/xm", "xcmp/xcs", "xcmp/xcd", "xcmp/xk4a"]
+# the cascode on o stands beside the diodes, because to the right of the input pair it drew
+# the track of o along the track of out for 11 um
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
             (["*:xcmp/xd1", "*:xcmp/xc2", "*:xcmp/xc1", "*:xcmp/xn1", "*:xcmp/xf1", "*:xcmp/xnt", "*:xcmp/xct"], None),
             (["*:xcmp/xp1", "*:xcmp/xpt", "*:xcmp/xs1", "*:xcmp/xsu"], None),
