@@ -120,6 +120,115 @@ Output node at 42.6 fF
 Comparator current of 18.4 uA
    The wider first-stage tail adds about 1.5 uA at tt and the larger output copies about 1.1 uA, both for delay margin, and the channel's supply at 20 nA rose above its 160 uA row. A narrower bias mirror raised the current to 22.9 uA instead.
 
+Comparator, fifth cut
+---------------------
+
+The fifth cut sizes every stage for offset. The NMOS input pair is 6/1, drawn in two 3 um fingers a side, behind NMOS cascodes whose gate is the PMOS pair's source, so the swing of ``o`` no longer reaches the drain of xn2. The lvt PMOS pair is 1.41/4.24, twice the area at the same w/l, and the self-biased tails are 1.22 times as wide, which raises the first stage's gain. The third gain stage is removed, the second stage runs at 1.5 times its current for the gain that the third stage gave, and the output copies are 1.75 times the fourth stage's diodes. In the layout the cascode on ``o`` stands beside the diodes, so the track of ``o`` no longer runs beside ``out``. Figures are from runs on commit 48619ca with the extracted core, at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fourth cut
+     - Fifth cut
+   * - comp_offset_sigma, 30 samples
+     - 4.23 mV
+     - 2.75 mV
+   * - offset sigma, 90 samples
+     - 3.72 mV
+     - 2.71 mV
+   * - per-device estimate
+     - 3.9 mV
+     - 2.75 mV
+   * - reset_delay at tt, ss_cold, ff_hot, ss_cold_low_rc, ff_hot_low_supply
+     - 12.7 ns, 14.7 ns
+     - 10.97 ns, 13.49 ns, 9.90 ns, 12.67 ns, 10.82 ns
+   * - core_delay at the same corners
+     - 12.6 ns, 14.4 ns
+     - 10.88 ns, 13.02 ns, 9.98 ns, 13.03 ns, 10.74 ns
+   * - cout_max
+     - 42.5 fF
+     - 55.8 fF
+   * - icore_ua of the delay bench, at the crossing
+     - 19.28 uA
+     - 20.67 uA
+   * - core supply with ``out`` at 0.9 V, operating point
+     - 18.84 uA
+     - 18.56 uA
+   * - comp_startup, worst corner
+     - 0.66 us (ss_cold)
+     - 1.75 us (ss_cold and ss_cold_low_rc)
+   * - core area
+     - 3092 um2
+     - 3320 um2
+
+The channel and channel_mc benches were not run on this cut, so idd_20n, the transfer rows and code_sigma_20n are not known for it. The delay bench's icore_ua is higher at the crossing, because the first stage draws most near balance, while the current away from the threshold, which most of each period sees, is lower.
+
+Per-device offset breakdown
+   The trip-point sensitivity of each extracted device is taken at the nominal trip point as the ratio of the small-signal gains to ``o5`` from a source in series with its gate and from ``out``. Each device's threshold sigma comes from 300 copies held at its own terminal voltages with mismatch on, as the spread of its drain current divided by gm. The shares add as squares. The same method gives 3.9 mV on the fourth cut's extracted core, against 4.23 mV measured.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Share
+      * - NMOS pair (xn1, xn2)
+        - 1.87 mV
+      * - second-stage pair (xa2, xb2)
+        - 1.10 mV
+      * - first-stage diodes (xd1, xd2)
+        - 0.83 mV
+      * - lvt PMOS pair (xp1, xp2)
+        - 0.81 mV
+      * - followers (xf1, xf2)
+        - 0.74 mV
+      * - fourth-stage pair and diodes (xa4, xb4, xm, xo)
+        - 0.71 mV
+      * - output mirrors (xcs, xcr, xcd, xcl)
+        - 0.63 mV
+      * - the rest, cascodes and sinks included
+        - 0.19 mV
+      * - total
+        - 2.75 mV
+
+Output node at 55.8 fF
+   The NMOS pair's gate is 27.7 fF of ``out`` at 1.15 V, about 4.6 fF per um2 of gate, the follower's 2.9 fF and the wiring about 10 fF. The cascodes remove the Miller charge of ``o``, but the pair's own gate grows with its area. With the fourth cut's 3 um2 pair the first stage alone gives about 3.3 mV at the best weight of the PMOS path, so the pair had to grow. cout_max stays open.
+
+The variants below were simulated from the netlists that they describe, without commits of their own, on the extracted core. Their offsets are per-device estimates unless samples are named.
+
+Cascodes on the threshold input
+   lvt cascodes with their gate on vth, with a 6/1 pair, gave 3.73 mV, 15.5 ns of core_delay at ss_cold and 56.6 fF on ``out``. The cascode's source sat only 90 mV above the pair's, so the pair was near triode and the cascode's own mismatch reached the input with a weight of 0.18 against the pair's 0.80. The cascode gate moved to the PMOS pair's source, where its weight is 0.009.
+
+Half the diode current
+   Halving the sink of the first-stage diodes raised the stage's gain (3.90 mV to 3.68 mV on the fourth cut), but added 1.2 ns at ss_cold, and with a 4/1 pair the first stage lagged the ramp by 6.7 ns there, since its time constant is the load of ``o`` over the diode's gm. The diode current stays at 0.8 uA.
+
+Longer lvt PMOS pair
+   An lvt PMOS pair of 1/6 lowered the PMOS path's weight but also the self-biased current, so the estimate rose from 3.90 mV to 4.14 mV and core_delay by 0.9 ns at ss_cold. The pair keeps its w/l at twice the area.
+
+Larger second-stage pair and diodes
+   A second-stage pair of 1.5/1 halved its share (1.43 mV to 0.76 mV) but added 1.3 ns at ss_cold, and with 2/1 and diodes of 1.2/2.8 as well core_delay at ss_cold was 16.6 ns. Both stay at the fourth cut's size.
+
+Third gain stage
+   Removing the third stage took core_delay at ss_cold from 14.4 ns to 12.9 ns and saved 1.85 uA, and raised the estimate from 3.90 mV to 4.17 mV. It was kept, with the second stage at 1.5 times its current.
+
+Bias mirror at half current
+   A copy and diode of half width (xrq 0.5/1, xrd 0.62/1) raised icore_ua to 25 uA, because the narrow diode's higher threshold raised bn for every tail. It was not kept.
+
+Longer second-stage loads
+   Triode loads of 0.42/6 and 0.42/8 lowered the estimate to 2.84 mV and 2.73 mV, but reset_delay at ss_cold rose by 1.2 ns and 3.3 ns. They stay at 0.42/4.
+
+Smaller fourth-stage diodes
+   Diodes of 0.8/0.5 gave 12.8 ns at ss_cold, but the output stage then idled near the inverter's threshold and the core drew 174 uA with ``out`` at 0.9 V. They stay at 1/0.5.
+
+Offset of 3.36 mV over 30 samples
+   The first cascoded cut, with a 6/0.75 pair, read 3.36 mV over the sign-off's 30 samples against an estimate of 2.98 mV. Its sample 28 read +9.2 mV. Its drawn thresholds times the sensitivities give 6.9 mV, 7.5 mV of it from three of the four pair fingers, which drew 5 mV to 6.5 mV the same way, so the pair's share (5.0 mV2 of 8.9 mV2) was too large for the 30-sample figure. The pair went to 6/1.
+
+Track of o beside out
+   In the same cut the cascode on ``o`` stood right of the NMOS pair, so the track of ``o`` ran 11 um beside the track of ``out`` and put 2.9 fF on ``out``, with 0.4 ns at ss_cold. The cascode now stands beside the diodes.
+
+Wide cascodes
+   Cascodes of 6/0.5 with the 6/1 pair read 2.40 mV over 30 samples, but reset_delay at ss_cold was 14.9 ns, because their drains loaded ``o`` and ``b``. They are 3/0.5.
+
 OTA
 ---
 
