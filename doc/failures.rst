@@ -165,7 +165,7 @@ The fifth cut sizes every stage for offset. The NMOS input pair is 6/1, drawn in
      - 3092 um2
      - 3320 um2
 
-The channel and channel_mc benches were not run on this cut, so idd_20n, the transfer rows and code_sigma_20n are not known for it. Note that i(vcore) in the delay bench alternates by 1.9 uA to 2.8 uA from one time step to the next in both cuts, and icore_ua takes whichever value falls at the crossing. The means above come from the same runs, with the fourth cut rerun from commit 2c44f56.
+ctia_pm is 83.5 deg or more at the five corners and ctia_pm_boost 81.8 deg at tt and ff_hot, as before. The channel and channel_mc benches were not run on this cut, so idd_20n, the transfer rows and code_sigma_20n are not known for it. Note that i(vcore) in the delay bench alternates by 1.9 uA to 2.8 uA from one time step to the next in both cuts, and icore_ua takes whichever value falls at the crossing. The means above come from the same runs, with the fourth cut rerun from commit 2c44f56.
 
 Per-device offset breakdown
    The trip-point sensitivity of each extracted device is taken at the nominal trip point as the ratio of the small-signal gains to ``o5`` from a source in series with its gate and from ``out``. Each device's threshold sigma comes from 300 copies held at its own terminal voltages with mismatch on, as the spread of its drain current divided by gm. The shares add as squares. The same method gives 3.9 mV on the fourth cut's extracted core, against 4.23 mV measured.
