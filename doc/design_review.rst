@@ -115,8 +115,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
    * - R20
      - The comparator's offset reads 4.23 mV against 3 mV, and a third of its variance lies in stages after the input pairs, which no attempt sized for offset.
      - serious
-     - Every stage sized for offset, with a per-device breakdown, and a 90-sample run recorded.
-     - comp_offset_sigma on the extracted core.
+     - Open. A cut sized at every stage meets the row (2.75 mV over 30 samples, 2.71 mV over 90) with a 6 um2 NMOS pair, whose gate on out breaks the transfer rows, and reads 3.85 mV with the 3 um2 pair. The design keeps the fourth cut, with a per-device breakdown of 3.9 mV (``doc/failures.rst``, Comparator, fifth cut).
+     - comp_offset_sigma on the extracted core, open in ``signoff/pending``.
    * - R21
      - fused_20n at -2.86%, reset_delay at 14.71 ns and idd_20n at 158.96 uA leave no room for a mend. Dead time at tt is 58.3 ns.
      - serious

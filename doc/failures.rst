@@ -123,7 +123,7 @@ Comparator current of 18.4 uA
 Comparator, fifth cut
 ---------------------
 
-The fifth cut sizes every stage for offset. The NMOS input pair is 6/1, drawn in two 3 um fingers a side, behind NMOS cascodes whose gate is the PMOS pair's source, so the swing of ``o`` no longer reaches the drain of xn2. The lvt PMOS pair is 1.41/4.24, twice the area at the same w/l, and the self-biased tails are 1.22 times as wide, which raises the first stage's gain. The third gain stage is removed, the second stage runs at 1.5 times its current for the gain that the third stage gave, and the output copies are 1.75 times the fourth stage's diodes. In the layout the cascode on ``o`` stands beside the diodes, so the track of ``o`` no longer runs beside ``out``. Figures are from runs on commit 48619ca with the extracted core, at tt unless a corner is named.
+The fifth cut is not in the design. It meets comp_offset_sigma but breaks the channel, as the last entries of this section show. It sizes every stage for offset. The NMOS input pair is 6/1, drawn in two 3 um fingers a side, behind NMOS cascodes whose gate is the PMOS pair's source, so the swing of ``o`` no longer reaches the drain of xn2. The lvt PMOS pair is 1.41/4.24, twice the area at the same w/l, and the self-biased tails are 1.22 times as wide, which raises the first stage's gain. The third gain stage is removed, the second stage runs at 1.5 times its current for the gain that the third stage gave, and the output copies are 1.75 times the fourth stage's diodes. In the layout the cascode on ``o`` stands beside the diodes, so the track of ``o`` no longer runs beside ``out``. Figures are from runs on commit 48619ca with the extracted core, at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +231,12 @@ Track of o beside out
 
 Wide cascodes
    Cascodes of 6/0.5 with the 6/1 pair read 2.40 mV over 30 samples, but reset_delay at ss_cold was 14.9 ns, because their drains loaded ``o`` and ``b``. They are 3/0.5.
+
+The channel with the fifth cut
+   With the fifth cut in the channel (the merge commit 4bdb46c, ``signoff sim`` of the channel at the five corners, and channel_mc at tt) code_sigma_20n improves to 1.21%, but the reset residue rises to +3.8% at tt, +3.1% at ss_cold, +3.6% at ff_hot and about +7.9% at the two crossing corners, the dead time solved from the codes to 74 ns to 103 ns, and fused_2n (+2.1% to +4.8%) and fused_20n (-3.07% to -5.16%) miss at every corner. The 28 fF of the pair's gate on ``out`` adds about 8 fC to each dump and lengthens the hand-over, so the reset leaves the balance between the dump and the fade that the residue relies on.
+
+The fifth cut with the fourth cut's pair
+   With the NMOS pair back at 3/1 behind the same cascodes (the same runs) the offset is 3.85 mV over 30 samples, ``out`` 41.2 fF and reset_delay 13.33 ns at ss_cold, and fused_20n is -2.82%, -2.78% and -2.82% at tt, ss_cold and ff_hot. The residue at ff_hot becomes +0.98%, so residue_ff, met at -0.21% with the fourth cut, would fail, and fused_20n at ff_hot_low_supply falls from -3.38% to -3.69%. Restoring residue_ff means tuning the fade again against the comparator, which is the cancellation that the equal-packet rows are meant to replace, for an offset row that stays open either way. The design keeps the fourth cut. The recorded attempts on comp_offset_sigma are now the first, third and fourth cuts and these two fifth cuts.
 
 OTA
 ---

@@ -46,7 +46,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, V
 |---|---|---|
 | bias | `cells/bias.spice` | cascode mirror fed by the 5 uA bias input |
 | ota | `cells/ota.spice` | PMOS-input folded cascode, boosted during the first part of a reset by switched units on their own gate line |
-| comparator | `cells/comparator.spice` | complementary self-biased first stage with a cascoded NMOS pair and matched followers ahead of its PMOS pair, two gain stages biased from the threshold input, a mirror output stage and inverters |
+| comparator | `cells/comparator.spice` | complementary self-biased first stage with matched followers ahead of its PMOS pair, three gain stages biased from the threshold input, a mirror output stage and inverters |
 | shaper | `cells/shaper.spice` | one-shot with a current-starved MIM delay chain, and a boost stage of its own |
 | core | `cells/core.spice` | comparator, shaper, lvt transmission-gate reset switch and Cf, drawn by `layout/core.py` |
 | channel | `cells/channel.spice` | bias, ota and core |
