@@ -110,7 +110,7 @@ def plot(runs, folder, run_name):
 def table(values):
     """Rows of the run by corner, as reStructuredText grid lines."""
     rows = sorted({row for row, _ in values})
-    lines = ["row,tt,ss_cold,ff_hot,mismatch"]
+    lines = [",".join(["row", *CORNERS, "mismatch"])]
     for row in rows:
         cells = [f"{values[(row, corner)]:.4g}" if (row, corner) in values else "" for corner in CORNERS]
         statistics = [f"{value:.4g} ({where})" for (name, where), value in values.items()
