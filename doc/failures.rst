@@ -289,7 +289,7 @@ Supply current over its row
 Equal packets
 -------------
 
-The first interval of a conversion follows a forced reset, which in the design as built ends without boost and leaves the input within about 10 uV of its final value, while a natural reset leaves it 110 uV to 220 uV away (reset_settle's ``dump_uv`` at the five corners, nominal devices). The own rows dump_settle (at most 13 uV) and residue (within 0.5% of the packet) measure that difference. The attempts below changed the shaper so that boost starts with the reset chain (``go``), which gives a forced reset the same boost and opening as a natural one, and then sized the boost for the dump. Their figures come from reruns of the run folders of commit d923eba, with the OTA replaced and the shaper's delay capacitors resized in the extracted netlist, so the drawn wiring of the old capacitors is kept. The last attempt's mismatch run is ``signoff sim`` on a tree where it is drawn. None of them is in the design, and the reasons follow.
+The first interval of a conversion follows a forced reset, which in the design as built ends without boost and leaves the input within about 10 uV of its final value, while a natural reset leaves it 91 uV to 223 uV away (reset_settle's ``dump_uv`` at the five corners, nominal devices, in the CI run of commit d10bfa9). The own rows dump_settle (at most 13 uV) and residue (within 0.5% of the packet) measure that difference. The attempts below changed the shaper so that boost starts with the reset chain (``go``), which gives a forced reset the same boost and opening as a natural one, and then sized the boost for the dump. Their figures come from reruns of the run folders of commit d923eba, with the OTA replaced and the shaper's delay capacitors resized in the extracted netlist, so the drawn wiring of the old capacitors is kept. The last attempt's mismatch run is ``signoff sim`` on a tree where it is drawn. None of them is in the design, and the reasons follow.
 
 The chain-started boost with the OTA as built
    The forced reset then gets the same boost as a natural one, but the natural reset still leaves 231 uV, 142 uV, 243 uV, 252 uV and 369 uV more than the forced one (tt, ss_cold, ff_hot, ss_cold_low_rc, ff_hot_low_supply), and the channel at tt reads a residue of +7.9%, fused_2n +4.9% and fused_20n -5.0%. The boost is too weak to settle the dump, and what the old sequence hid behind the fade now shows. Waveforms of the reset at tt showed the cause: when the boost units' source switches close, their channel charge lifts the boost gate line ``gboost`` from 0.61 V to 0.79 V, so the units carry a fraction of their DC current and creep back over 100 ns. The dump then decays with a time constant of 7 ns to 10 ns instead of the 4.9 ns that the boosted loop's 32 MHz crossing gives.

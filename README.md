@@ -56,52 +56,45 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, V
 
 ## Results
 
-The figures below come from the CI run of commit 6e53ad4 on a clean clone with an empty HOME (`bash .ci/run`, which runs `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner.
+The figures below come from the CI run of commit d10bfa9 on a clean clone with an empty HOME (`bash .ci/run`, which runs `make channel` and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C), ff_hot (ff, 1.89 V, 70 C, low R and C), ss_cold_low_rc (ss, 1.71 V, -20 C, low R and C) and ff_hot_low_supply (ff, 1.71 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner, and the figures by corner are in `doc/datasheet.rst`.
 
 In the netlist column, extracted means that the bench simulates the core as Magic extracts it from `build/gds/core.gds` (capacitance only) with bias and OTA on the schematic, which carries estimated wire loads, and schematic means that the bench contains no core. Model means the model with the parameters that the model bench takes from block runs at the same corner, RTL a simulation of the logic's source, and routed the logic after the OpenROAD flow.
 
 | Row | Limit | tt | Worst | Netlist | Status |
 |---|---|---|---|---|---|
-| fused code at 5 nA (code_5n_tt) | 1.35 to 1.95 | 1.441 | | extracted | met |
-| fused code at 5 nA, every corner (code_5n) | 1.1 to 2.3 | 1.441 | 1.260 (ss_cold) | extracted | met |
-| fused code at 2 nA against the line (fused_2n) | within 2% | 1.40% | 1.49% (ss_cold) | extracted | met |
+| fused code at 5 nA (code_5n_tt) | 1.35 to 1.95 | 1.440 | | extracted | met |
+| fused code at 5 nA, every corner (code_5n) | 1.1 to 2.3 | 1.440 | 1.261 (ss_cold) | extracted | met |
+| fused code at 2 nA against the line (fused_2n) | within 2% | +1.24% | +3.27% (ss_cold_low_rc) | extracted | open at the two crossing corners |
+| the same at tt, ss_cold and ff_hot (fused_2n_held, own) | within 2% | +1.24% | +1.34% (ss_cold) | extracted | met |
 | pulse count alone at 2 nA (pulse_only_2n, stretch) | within 2% | -100% | | extracted | printed |
-| fused code at 20 nA against the line (fused_20n) | within 3% | -2.86% | -2.86% (tt) | extracted | met |
+| fused code at 20 nA against the line (fused_20n) | within 3% | -2.66% | -4.26% (ss_cold_low_rc) | extracted | open at the two crossing corners |
+| the same at tt, ss_cold and ff_hot (fused_20n_held, own) | within 3% | -2.66% | -2.66% (tt) | extracted | met |
 | comparator offset sigma, 30 samples (comp_offset_sigma) | 3 mV | 4.23 mV | | extracted | open |
-| fused-code sigma at 20 nA, 25 samples (code_sigma_20n) | 1.5% | 1.30% | | extracted | met |
+| fused-code sigma at 20 nA, 25 samples (code_sigma_20n) | 1.5% | 1.25% | | extracted | met |
 | crossing to switch closing at 20 nA (reset_delay) | 15 ns | 12.7 ns | 14.7 ns (ss_cold) | extracted | met |
-| CTIA phase margin, switch closed (ctia_pm) | 55 deg | 83.8 deg | 83.6 deg (ff_hot) | extracted | met |
+| CTIA phase margin, switch closed (ctia_pm) | 55 deg | 83.8 deg | 83.5 deg (ff_hot_low_supply) | extracted | met |
 | supply current at 20 nA (idd_20n) | 160 uA | 159.0 uA | | extracted | met |
 | comparator start-up (comp_startup) | 5 us | 0 us | 0.66 us (ss_cold) | extracted | met |
-| OTA boost step sigma, 30 samples (boost_step_sigma, own) | 50 uV | 32.1 uV | | schematic | met |
-| smallest folding-branch current (fold_min, own) | 6 uA | 12.65 uA | 12.65 uA (tt) | schematic | met |
-| folding-branch current in every sample (fold_min_mc, own) | 6 uA | lowest 9.79 uA | | schematic | met |
-| CTIA phase margin with boost on (ctia_pm_boost, own) | 55 deg | 81.9 deg | 81.9 deg (ff_hot) | extracted | met |
-| output node capacitance (cout_max, own) | 36 fF | 42.5 fF | 42.5 fF (tt) | extracted | open |
-| input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 65.1 uV | | extracted | open |
+| OTA boost step sigma, 30 samples (boost_step_sigma, own) | 50 uV | 29.4 uV | | schematic | met |
+| smallest folding-branch current (fold_min, own) | 6 uA | 12.65 uA | 12.43 uA (ff_hot_low_supply) | schematic | met |
+| folding-branch current in every sample (fold_min_mc, own) | 6 uA | lowest 8.61 uA | | schematic | met |
+| CTIA phase margin with boost on (ctia_pm_boost, own) | 55 deg | 81.9 deg | 81.7 deg (ff_hot_low_supply) | extracted | met |
+| output node capacitance (cout_max, own) | 36 fF | 42.5 fF | 46.8 fF (ff_hot_low_supply) | extracted | open |
+| input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 55.6 uV | | extracted | open |
+| input error at the opening, natural less forced reset (dump_settle, own) | 13 uV | 111 uV | 223 uV (ff_hot_low_supply) | extracted | open |
+| reset residue at every corner (residue, own) | within 0.5% | +1.33% | +5.13% (ss_cold_low_rc) | extracted | open |
 | reset residue at ff_hot (residue_ff, own) | within 0.5% | | -0.21% (ff_hot) | extracted | met |
 | core delay, out ramped through 10 kohm (core_delay, own, `signoff/core.toml`) | 15 ns | 12.6 ns | 14.4 ns (ss_cold) | extracted | met |
-| model against the transistors at 2, 5, 10 and 20 nA (model_agree) | 1% | 0% | 0.25% (ss_cold) | model and extracted | met |
-| fused code at 0.5 nA against the line (fused_05n_model, stretch) | within 3% | +1.28% | +1.43% (ss_cold) | model | printed |
-| logic testbench mismatches, 258 conversions (logic_failures, logic_checks) | 0, at least 200 | 0, 258 | | RTL | met |
+| model against the transistors at 2, 5, 10 and 20 nA (model_agree) | 1% | 0.23% | 0.59% (ff_hot_low_supply) | model and extracted | met |
+| fused code at 0.5 nA against the line (fused_05n_model, stretch) | within 3% | +1.17% | +3.24% (ss_cold_low_rc) | model | printed |
+| logic testbench mismatches, 282 conversions (logic_failures, logic_checks) | 0, at least 200 | 0, 282 | | RTL | met |
 | unknown outputs in the reset test (logic_reset) | 0 | 0 | | RTL | met |
 | routing violations of the logic (flow_drc) | 0 | 0 | | routed | met |
-| setup slack at the slow corner, hold slack at the fast corner, 5% derate (flow_setup, flow_hold) | 0 ns | 29.37 ns, 0.147 ns | | routed | met |
+| setup slack at the slow corner, hold slack at the fast corner, 5% derate (flow_setup, flow_hold) | 0 ns | 23.81 ns, 0.105 ns | | routed | met |
 
-The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their bound. The logic's own 20 nA code is -2.52% from the line at tt, -2.49% at ss_cold and -2.49% at ff_hot. The channel run also prints the dead time solved from the 5 nA and 20 nA codes (58.3 ns at tt, 65.8 ns at ss_cold, 46.4 ns at ff_hot, with its parts at tt in `doc/datasheet.rst`) and the residue of a natural reset from the first two 5 nA intervals (+1.33%, +1.63% and -0.21% of the packet). The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 12.3 minutes of wall time on 8 cores.
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their quarter-cycle bound. The logic's own 20 nA code is -2.32% from the line at tt, -2.44% at ss_cold and -2.28% at ff_hot. The dead time solved from the 5 nA and 20 nA codes is 58.3 ns at tt (12.7 ns crossing to switch, 24.2 ns closed, 21.3 ns recovery), 65.8 ns at ss_cold and 46.4 ns at ff_hot. At the crossing corners ss_cold_low_rc and ff_hot_low_supply it is 86.3 ns and 69.4 ns, and the transfer rows miss there, because the first interval follows a forced reset that leaves the input settled, while every later one follows a natural reset that leaves 5.1% and 3.4% of the packet on Cf. Ending both resets alike needs a boost that settles the dump within the closed time, and with this OTA every such boost tried changes the OTA's offset between boost and static by 140 uV or more, which breaks the code sigma (`doc/failures.rst`, Equal packets). fused_2n_held and fused_20n_held keep the two transfer rows binding where they are met while the specification's rows are open.
 
-The half-cycle bit h came after that CI run, whose transfer rows still take the clock rounding within half a cycle. With h, `make channel` at tt on commit f04288d gives the figures below, and `make logic`, `make reset` and `make flow` on the same commit give the logic's rows. The model bench at tt (`make model` on commit fc12665) gives model_agree 0.23% and fused_05n_model +1.17%. The other corners and the whole sign-off have not been run with h.
-
-| Figure at tt, with h | Value | Netlist |
-|---|---|---|
-| fused code at 5 nA (code_5n) | 1.4401 | extracted |
-| 20 nA error, logic's own code (err_20n_logic_pct) | -2.32% | extracted |
-| 20 nA error, clock roundings at their bound (err_20n_low_pct, err_20n_high_pct) | -2.66% to -2.26% | extracted |
-| 20 nA error, worst (err_20n_pct) | -2.66% | extracted |
-| 2 nA error, worst (err_2n_pct) | +1.24% | extracted |
-| logic testbench, 282 conversions (logic_failures, logic_checks) | 0 mismatches | RTL |
-| unknown outputs in the reset test (logic_reset) | 0 | RTL |
-| routing violations, setup slack (slow), hold slack (fast) | 0, 23.81 ns, 0.105 ns | routed |
+The drawn core is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n_held), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 11.9 minutes of wall time and 50.7 minutes of CPU time on 8 cores.
 
 ## Benches
 
