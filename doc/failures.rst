@@ -304,7 +304,7 @@ A two-unit sink diode
    Half the sink diode and its copy save 8 uA (153.7 uA at tt), but ``gsink`` then follows the fade more slowly, and the input sits 300 uV to 700 uV below its final value at the opening after every reset. The packet falls to 26.9 fC at tt and 20.4 fC at ff_hot_low_supply, where code_5n reads 2.41 against 2.3.
 
 The boosted folding branch out of saturation
-   With 260 boost units the boosted loop at ff_hot_low_supply crossed unity at 20 MHz, slower than with 200. At that corner the boosted branch current reached 115 uA, and the sinks (0.126 V across them against 0.137 V of saturation voltage) and the top mirror (0.13 V against 0.245 V) left saturation. At tt 24% of the boosted signal current is lost into the sinks' output conductance at the folding node and 18% into the input pair's. A smaller copy of the boost into the sink diode (34 of 260 units) keeps 45 MHz at tt and 38 MHz at ff_hot_low_supply, and the copy ratio then sets the sign and size of what the boost's end leaves at the opening (-900 uV to +700 uV over the ratios tried).
+   With 260 boost units the boosted loop at ff_hot_low_supply crossed unity at 20 MHz, slower than with 200. At that corner the boosted branch current reached 115 uA, and the sinks (0.126 V across them against 0.137 V of saturation voltage) and the top mirror (0.13 V against 0.245 V) left saturation. With 200 units at tt, 24% of the boosted signal current is lost into the sinks' output conductance at the folding node and 18% into the input pair's own, so the loop's effective transconductance is about 2.3 mS against the pair's 3.75 mS. A smaller copy of the boost into the sink diode (34 of 260 units) keeps 45 MHz at tt and 38 MHz at ff_hot_low_supply, and the copy ratio then sets the sign and size of what the boost's end leaves at the opening (-900 uV to +1000 uV over the ratios tried).
 
 Six times the boost, three diode units (best attempt)
    260 boost units, 32 boost copies into a three-unit sink diode, a fade of about 1.5 ns ending 9 ns before the opening, and delay capacitors of 1.8 um (t_p about 26 ns at tt). The difference reads 10.2 uV, 2.9 uV, 14.3 uV, 16.6 uV and 13.1 uV, the residue +0.01% at tt, +0.20% at ss_cold_low_rc and +0.73% at ff_hot_low_supply, the supply 157.4 uA, and fused_20n -3.10%, -3.58% and -3.95% there. Its boost step is 192.6 uV sigma over 30 samples against the own row's 50 uV, and code_sigma_20n reads 6.4% against 1.5%. A gate-by-gate sensitivity run of the step bench gives the cause: at six times the current the sinks, the top mirror and the folding cascodes are at another inversion level than the pair, so their share of the offset changes between boost and static by about 140 uV, 85 uV and 72 uV a device, and about half of that is still on the input at the opening.
@@ -337,7 +337,7 @@ Boost size against the boost step
    The step stays at 140 uV or more at every size, because the copy into the sink diode no longer scales every branch by the pair's factor. Scaling the copy with the pair (36 for 260 units) sends the boosted branch to 106 uA, where the sinks and the top mirror approach triode, and the step rises to 682 uV. The design as built scales every current by 1.8 and has a step of 32 uV.
 
 What the attempts show
-   The dump is about 2 mV on 11.2 pF and needs five time constants of C_in/gm, about 3.5 mS of effective transconductance for a 21 ns reset at ff_hot_low_supply, where the reset is shortest because the delay chain's swing follows the supply. An OTA of this kind reaches that only at about six times its static current, where the change of its offset between boost and static is four times what code_sigma_20n allows, and where the end of the boost leaves a charge that only static settling removes, at 13.5 ns a time constant. Settling both within the closed time costs 25 ns to 35 ns of dead time, which the 20 nA row does not afford (-3.1% at tt before that cost), and more static current does not fit the 160 uA row. The rows dump_settle and residue therefore stay open, and the design keeps the reset as built. The fallback that the plan names, INT rising at the first natural reset, changes the specification's conversion and is not taken.
+   The dump is about 2 mV on 11.2 pF and needs five time constants of C_in/gm, about 2.7 mS of effective transconductance (about 3.5 mS of the pair's) for a 21 ns reset at ff_hot_low_supply, where the reset is shortest because the delay chain's swing follows the supply. An OTA of this kind reaches that only at about six times its static current, where the change of its offset between boost and static is four times what code_sigma_20n allows, and where the end of the boost leaves a charge that only static settling removes, at 13.5 ns a time constant. Settling both within the closed time costs about 25 ns of static settling and so of dead time, which the 20 nA row does not afford (-3.1% at tt before that cost), and more static current does not fit the 160 uA row. The rows dump_settle and residue therefore stay open, and the design keeps the reset as built. The fallback that the plan names, INT rising at the first natural reset, changes the specification's conversion and is not taken.
 
 Core layout
 -----------
