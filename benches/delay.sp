@@ -19,7 +19,7 @@ xota vdda 0 vref in out boost boost_b vbp vbpc vbnc vbn ota
 xcore vdda_core 0 in out vth frc vbs boost boost_b pulse core
 cpulse pulse 0 20f
 
-.save v(out) v(vth) v(frc) v(xcore.rst) v(boost) v(pulse) i(vcore)
+.save v(out) v(vth) v(frc) v(xcore.cmp) v(xcore.rst) v(boost) v(pulse) i(vcore)
 .tran 0.1n 3.2u 0 1n
 
 * forced reset, t_p after frc falls
@@ -31,6 +31,12 @@ cpulse pulse 0 20f
 .meas tran t_cross when v(out)=v(vth) rise=1 td=1.2u
 .meas tran t_close when v(xcore.rst)={vdd/2} rise=1 td=1.2u
 .meas tran delay_ns param='(t_close-t_cross)*1e9'
+
+* comparator and shaper shares of the delay
+.meas tran t_cmp when v(xcore.cmp)={vdd/2} rise=1 td=1.2u
+.meas tran comparator_ns param='(t_cmp-t_cross)*1e9'
+.meas tran shaper_ns param='(t_close-t_cmp)*1e9'
+
 .meas tran t_reopen when v(xcore.rst)={vdd/2} fall=1 td=1.2u
 .meas tran tp_ns param='(t_reopen-t_close)*1e9'
 .meas tran t_boost_on when v(boost)={vdd/2} rise=1 td=1.2u
