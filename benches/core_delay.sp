@@ -10,6 +10,9 @@ vbs_bias vdda vbs_feed dc 0
 ibs vbs_feed vbs 2u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* comparator bias current, as the bias block's icomp leg
+iicomp vdda icomp 1u
+
 * forced reset until 0.5 us sets the latch
 vfrc frc_source 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 rfrc frc_source frc 100
@@ -18,7 +21,7 @@ rfrc frc_source frc 100
 vramp ramp 0 pwl(0 0.9 1u 0.9 2u 1.3)
 rramp ramp out 10k
 
-xcore vdda 0 vref out vth frc vbs boost boost_b pulse core
+xcore vdda 0 vref out vth frc vbs icomp boost boost_b pulse core
 
 * the ota's boost switch gate and the logic input
 xboost_load 0 boost 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -13,9 +13,9 @@ vfrc frc 0 0
 vin in 0 dc 0.6
 vout out 0 dc 0.6 ac 1
 
-xbias vdda 0 ibias vbp vbpc vbnc vbn vbs bias
+xbias vdda 0 ibias vbp vbpc vbnc vbn vbs icomp bias
 xota vdda 0 vref in out boost boost_b vbp vbpc vbnc vbn ota
-xcore vdda 0 in out vth frc vbs boost boost_b pulse core
+xcore vdda 0 in out vth frc vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 .control

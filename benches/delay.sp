@@ -14,9 +14,9 @@ xdet in vref detector iph=20n
 vfrc frc_source 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rfrc frc_source frc 100
 
-xbias vdda 0 ibias vbp vbpc vbnc vbn vbs bias
+xbias vdda 0 ibias vbp vbpc vbnc vbn vbs icomp bias
 xota vdda 0 vref in out boost boost_b vbp vbpc vbnc vbn ota
-xcore vdda_core 0 in out vth frc vbs boost boost_b pulse core
+xcore vdda_core 0 in out vth frc vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 .save v(out) v(vth) v(frc) v(xcore.cmp) v(xcore.rst) v(boost) v(pulse) i(vcore)

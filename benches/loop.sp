@@ -15,9 +15,9 @@ vfrc frc 0 {vdd}
 * loop broken at the ota's inverting input, a pure gate load
 vinject inn in dc 0 ac 1
 
-xbias vdda 0 ibias vbp vbpc vbnc vbn vbs bias
+xbias vdda 0 ibias vbp vbpc vbnc vbn vbs icomp bias
 xota vdda 0 vref inn out boost boost_b vbp vbpc vbnc vbn ota
-xcore vdda 0 in out vth frc vbs boost boost_b pulse core
+xcore vdda 0 in out vth frc vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 .ac dec 40 1k 10g

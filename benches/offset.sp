@@ -9,10 +9,13 @@ vbs_bias vdda vbs_feed dc 0
 ibs vbs_feed vbs 2u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* comparator bias current, as the bias block's icomp leg
+iicomp vdda icomp 1u
+
 * frc held high keeps the shaper in forced reset, so the switch stays closed
 * between the two sources and the comparator sees only the ramp
 vin out 0 pwl(0 1.17 60u 1.23)
-xcore vdda 0 vref out vth vdda vbs boost boost_b pulse core
+xcore vdda 0 vref out vth vdda vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 * A dc sweep needs gmin stepping at most points once mismatch is on, and now

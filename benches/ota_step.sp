@@ -14,9 +14,10 @@ rboost boost_source boost 1k
 vboost_b boost_b_source 0 {(1-boosted)*vdd}
 rboost_b boost_b_source boost_b 1k
 
-xbias vdda 0 ibias vbp vbpc vbnc vbn vbs bias
+xbias vdda 0 ibias vbp vbpc vbnc vbn vbs icomp bias
 xota vdda 0 vref out out boost boost_b vbp vbpc vbnc vbn ota
 cvbs vbs 0 20f
+xicomp icomp icomp 0 0 sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 .control
 * branch currents are the drain currents of the folding cascodes, probed by their names in the schematic

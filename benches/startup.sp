@@ -9,8 +9,11 @@ vbs_bias vdda vbs_feed dc 0
 ibs vbs_feed vbs 2u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* comparator bias current, as the bias block's icomp leg
+iicomp vdda icomp 1u
+
 * both switch ends on vref, so only the comparator draws a steady current
-xcore vdda_core 0 vref vref vth 0 vbs boost boost_b pulse core
+xcore vdda_core 0 vref vref vth 0 vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 .tran 10n 30u 0 20n

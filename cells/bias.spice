@@ -1,4 +1,4 @@
-.subckt bias vdda vssa ibias vbp vbpc vbnc vbn vbs
+.subckt bias vdda vssa ibias vbp vbpc vbnc vbn vbs icomp
 
 * input diode
 xin ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5 $ bias unit, 1 uA each
@@ -27,4 +27,7 @@ xcappc vdda vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=
 xss vbs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos bias unit
 xsd vbs vbs vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the shaper's unit at 1 uA
 xcaps vssa vbs vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds vbs against the shaper's gate kicks
+
+* comparator bias, sent as a current
+xcs icomp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos bias unit, 1 uA into the comparator's diode
 .ends bias

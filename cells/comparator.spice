@@ -1,4 +1,4 @@
-.subckt comparator vdda vssa inp inn out
+.subckt comparator vdda vssa inp inn bn out
 
 * input level shift
 xf1 vdda inn pa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ follower, small gate on the integrator output
@@ -19,38 +19,29 @@ xn1 b inn ns vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.5
 xn2 o inp ns vssa sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xn1
 xnt ns b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ self-biased tail, narrow to lift b for the next stage
 
-* The outputs are held low-impedance by diodes to a node sunk by the
-* reference, so o never leaves b by more than a few tens of mV.
+* The outputs are held low-impedance by diodes to a node sunk from the
+* bias current, so o never leaves b by more than a few tens of mV.
 xd1 b b c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ w/l of 0.43 for a gain of about 5, area doubled for matching
 xd2 o o c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to xd1
 xct c bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.8 uA for both diodes
 
-* bias from the threshold input
-xrn bp inn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA from the 1.2 V reference
-xrp bp bp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode
-xrq bn bp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xrp
-xrd bn bn vssa vssa sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ sets 0.86 uA per tail unit
+* The tails copy a current from the bias block, so they keep it hot,
+* where the stages are slowest.
+xrd bn bn vssa vssa sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 1 uA in, about 0.85 uA per tail unit
 
 * second stage
 xa2 x2 o t2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its gate loads o
 xb2 y2 b t2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xa2
-xt2 t2 bn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
+xt2 t2 bn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, for a gain of about 3 at the loads' time constant
 xl2a x2 vssa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode load of about 100 kohm, lvt for a steady value over corners
 xl2b y2 vssa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xl2a
 
 * third stage
-xa3 x3 x2 t3 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for gm
-xb3 y3 y2 t3 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xa3
-xt3 t3 bn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
-xl3a x3 vssa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode load as in stage 2
-xl3b y3 vssa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xl3a
-
-* fourth stage
 * Diode loads keep o4 and m within about 0.15 V of each other. The sinks
 * keep the diode of the idle side on, since an unbiased diode node took
 * several ns to come back after the crossing.
-xa4 m x3 t4 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast
-xb4 o4 y3 t4 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xa4
+xa4 m y2 t4 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast
+xb4 o4 x2 t4 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xa4
 xt4 t4 bn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units
 xm m m vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt leaves headroom above t4
 xo o4 o4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xm

@@ -1,8 +1,8 @@
 .include comparator.spice
 .include shaper.spice
 
-.subckt core vdda vssa in out vth frc vbs boost boost_b pulse
-xcmp vdda vssa out vth cmp comparator
+.subckt core vdda vssa in out vth frc vbs icomp boost boost_b pulse
+xcmp vdda vssa out vth icomp cmp comparator
 xshp vdda vssa cmp frc vbs rst rst_b boost boost_b pulse shaper
 
 * feedback capacitor

@@ -13,10 +13,10 @@ from pathlib import Path
 from epiresidualcount import model
 from epiresidualcount.fusion import FIT_CURRENT
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_low_supply")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_low_supply", "ss_hot", "ff_cold")
 COMPARED = (2e-9, 5e-9, 10e-9, 20e-9)
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ss_cold_low_rc": "tab:olive",
-           "ff_hot_low_supply": "tab:purple"}
+           "ff_hot_low_supply": "tab:purple", "ss_hot": "tab:brown", "ff_cold": "tab:cyan"}
 
 
 def read_values(spec):

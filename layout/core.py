@@ -13,24 +13,25 @@ TOP = "core"
 # rest follow by the nets they share. members are kind:pattern on flat device names.
 # a section without a pool is a hand-placed row, drawn flush left in its own order.
 MATCHED = [("xcmp/xf1", "xcmp/xf2"), ("xcmp/xs1", "xcmp/xs2"), ("xcmp/xp1", "xcmp/xp2"), ("xcmp/xn1", "xcmp/xn2"),
-           ("xcmp/xd1", "xcmp/xd2"), ("xcmp/xa2", "xcmp/xb2"), ("xcmp/xl2a", "xcmp/xl2b"), ("xcmp/xa3", "xcmp/xb3"),
-           ("xcmp/xl3a", "xcmp/xl3b"), ("xcmp/xa4", "xcmp/xb4"), ("xcmp/xm", "xcmp/xo"), ("xcmp/xcs", "xcmp/xcr"),
-           ("xcmp/xcd", "xcmp/xcl"), ("xcmp/xk4a", "xcmp/xk4b")]
+           ("xcmp/xd1", "xcmp/xd2"), ("xcmp/xa2", "xcmp/xb2"), ("xcmp/xl2a", "xcmp/xl2b"), ("xcmp/xa4", "xcmp/xb4"),
+           ("xcmp/xm", "xcmp/xo"), ("xcmp/xcs", "xcmp/xcr"), ("xcmp/xcd", "xcmp/xcl"), ("xcmp/xk4a", "xcmp/xk4b")]
 # pairs after the first gain stage go without end dummies, because their mismatch is
 # divided by that gain and the dummies doubled the length of the fast nets
-UNGUARDED = ["xcmp/xa2", "xcmp/xl2a", "xcmp/xa3", "xcmp/xl3a", "xcmp/xa4", "xcmp/xm", "xcmp/xcs", "xcmp/xcd", "xcmp/xk4a"]
+UNGUARDED = ["xcmp/xa2", "xcmp/xl2a", "xcmp/xa4", "xcmp/xm", "xcmp/xcs", "xcmp/xcd", "xcmp/xk4a"]
 SECTIONS = [(["cap:xcf", "*:xsn", "*:xsp"], None),
             (["*:xcmp/xd1", "*:xcmp/xn1", "*:xcmp/xf1", "*:xcmp/xnt", "*:xcmp/xct"], None),
             (["*:xcmp/xp1", "*:xcmp/xpt", "*:xcmp/xs1", "*:xcmp/xsu"], None),
-            (["*:xcmp/xa2", "*:xcmp/xt2", "*:xcmp/xa3", "*:xcmp/xt3", "*:xcmp/xrd", "*:xcmp/xrn"], None),
-            (["*:xcmp/xl2a", "*:xcmp/xl3a", "*:xcmp/xrp", "*:xcmp/xrq"], None),
+            (["*:xcmp/xa2", "*:xcmp/xt2", "*:xcmp/xrd"], None),
+            (["*:xcmp/xl2a"], None),
             (["*:xcmp/xt4", "*:xcmp/xa4", "*:xcmp/xk4a", "*:xcmp/xm", "*:xcmp/xcs", "*:xcmp/xpi", "*:xcmp/xni",
               "*:xcmp/xcd", "*:xcmp/xno", "*:xcmp/xpo"], None),
             ([], "*:*")]
-QUIET = ["out"]
+# the summing node keeps a free track beside it, since a switch gate routed next to it
+# put up to 1 fC into every reset
+QUIET = ["out", "in"]
 # fast comparator nets take the tracks nearest their row, since their delay grows by up
 # to 0.6 ns for each fF of wiring
-FAST = ["xcmp/o", "xcmp/x2", "xcmp/y2", "xcmp/x3", "xcmp/y3", "xcmp/o4", "xcmp/m", "xcmp/o5"]
+FAST = ["xcmp/o", "xcmp/x2", "xcmp/y2", "xcmp/o4", "xcmp/m", "xcmp/o5"]
 LABELLED = ["cmp", "rst"]
 SUPPLIES = ["vdda", "vssa"]
 ROW_LIMIT = 48000

@@ -36,6 +36,6 @@ def test_transistor_points_must_be_printed(tmp_path):
 
 def test_table_puts_each_corner_in_its_column(tmp_path):
     lines = datasheet.table(datasheet.read_values(write_run(tmp_path)))
-    assert lines[0] == "row,tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_low_supply,mismatch"
-    assert "fused_20n,-2.8,-2.5,,,," in lines
-    assert "code_sigma_20n,,,,,,0.013 (tt, sigma/mean of 25 samples)" in lines
+    assert lines[0] == "row,tt,ss_cold,ff_hot,ss_cold_low_rc,ff_hot_low_supply,ss_hot,ff_cold,mismatch"
+    assert "fused_20n,-2.8,-2.5,,,,,," in lines
+    assert "code_sigma_20n,,,,,,,,0.013 (tt, sigma/mean of 25 samples)" in lines

@@ -8,9 +8,12 @@ vbs_bias vdda vbs_feed dc 0
 ibs vbs_feed vbs 2u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* comparator bias current, as the bias block's icomp leg
+iicomp vdda icomp 1u
+
 * frc held high keeps the switch closed and the shaper still
 vin out 0 dc 1.2 ac 1
-xcore vdda 0 vref out vth vdda vbs boost boost_b pulse core
+xcore vdda 0 vref out vth vdda vbs icomp boost boost_b pulse core
 cpulse pulse 0 20f
 
 * The output noise over the gain at DC gives the input noise in the band of

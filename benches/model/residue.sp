@@ -12,16 +12,16 @@ rfrc frc_source frc 100
 
 xdet_a in_a vref detector iph=5n
 xibias_a vdda_a ibias_a bias_source
-xbias_a vdda_a 0 ibias_a vbp_a vbpc_a vbnc_a vbn_a vbs_a bias
+xbias_a vdda_a 0 ibias_a vbp_a vbpc_a vbnc_a vbn_a vbs_a icomp_a bias
 xota_a vdda_a 0 vref in_a out_a boost_a boost_b_a vbp_a vbpc_a vbnc_a vbn_a ota
-xcore_a vdda_a 0 in_a out_a vth frc vbs_a boost_a boost_b_a pulse_a core
+xcore_a vdda_a 0 in_a out_a vth frc vbs_a icomp_a boost_a boost_b_a pulse_a core
 cpulse_a pulse_a 0 20f
 
 xdet_b in_b vref detector iph=20n
 xibias_b vdda_b ibias_b bias_source
-xbias_b vdda_b 0 ibias_b vbp_b vbpc_b vbnc_b vbn_b vbs_b bias
+xbias_b vdda_b 0 ibias_b vbp_b vbpc_b vbnc_b vbn_b vbs_b icomp_b bias
 xota_b vdda_b 0 vref in_b out_b boost_b boost_b_b vbp_b vbpc_b vbnc_b vbn_b ota
-xcore_b vdda_b 0 in_b out_b vth frc vbs_b boost_b boost_b_b pulse_b core
+xcore_b vdda_b 0 in_b out_b vth frc vbs_b icomp_b boost_b boost_b_b pulse_b core
 cpulse_b pulse_b 0 20f
 
 .save v(pulse_a) v(pulse_b) v(frc)
