@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow devices with low supply and cold, and fast devices with high supply and heat, and since the crossings of the first run they also hold slow devices with low R and C (ss_cold_low_rc) and fast devices at the low supply (ff_hot_low_supply). The crossings run takes each block's shortest bench to the two combinations that the five corners still leave out, with nominal devices, because a block can lose its headroom or its speed where the corners do not look. ``make crossings`` runs it from ``benches/crossings.toml`` and prints the table below with ``epiresidualcount/crossings.py``. CI does not run it.
+The sign-off corners pair slow devices with low supply and fast devices with high supply, each both cold and hot, and since the crossings of the first run they also hold slow devices with low R and C (ss_cold_low_rc) and fast devices at the low supply (ff_hot_low_supply). The crossings run takes each block's shortest bench to two of the combinations that the seven corners leave out, slow devices cold at the high supply and fast devices hot with high R and C, with nominal devices, because a block can lose its headroom or its speed where the corners do not look. ``make crossings`` runs it from ``benches/crossings.toml`` and prints the table below with ``epiresidualcount/crossings.py``. CI does not run it.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +27,9 @@ The offset and channel_mc benches are left out, because their figures are mismat
 Results
 -------
 
-The run below was made by ``make crossings`` on commit 3f8946a, with the core extracted from its drawn layout and bias and OTA on the schematic, and with the half-cycle bit in the logic. The table is the output of ``epiresidualcount/crossings.py`` for that run, less the stretch row pulse_only_2n, which reads -100% at both corners because a plain pulse count at 2 nA is zero.
+The run below was made by ``make crossings`` on commit 1df5371, with the core extracted from its drawn layout and bias and OTA on the schematic. The table is the output of ``epiresidualcount/crossings.py`` for that run, less the stretch row pulse_only_2n, which reads -100% at both corners because a plain pulse count at 2 nA is zero.
 
-Every block works at both crossings: the loop keeps 83.6 deg or more of phase margin with the switch closed and 81.9 deg with boost on, the folding branches keep 12.7 uA or more, the comparator starts at once and the crossing-to-switch delay is 13.0 ns or less. The transfer rows hold at both: fused_2n reads +0.62% and -0.95%, and fused_20n -2.26% and -1.43%. The reset residue is +0.23% of the packet at ss_cold_high_supply and -2.40% at ff_hot_high_rc, where the high MIM corner lengthens the static settling time after boost and more of the fade runs past the opening. The input error at the opening after a natural reset, less that after a forced one, is 42.5 uV and 28.3 uV against the own row's 13 uV, smaller than at the five sign-off corners (111 uV to 223 uV) but open as it is there. The output node is 41.3 fF and 42.1 fF against its own 36 fF. These misses are listed in ``signoff/pending``.
+Every block works at both crossings: the loop keeps 83.6 deg or more of phase margin with the switch closed and 81.9 deg with boost on, the folding branches keep 12.7 uA or more, the comparator starts at once and the crossing-to-switch delay is 11.1 ns or less. The transfer rows hold at both: fused_2n reads +0.63% and -0.95%, and fused_20n -2.20% and -1.39%. The reset residue is +0.27% of the packet at ss_cold_high_supply and -2.39% at ff_hot_high_rc, where the high MIM corner lengthens the static settling time after boost and more of the fade runs past the opening. The input error at the opening after a natural reset, less that after a forced one, is 43.2 uV and 26.6 uV against the own row's 13 uV, smaller than at the seven sign-off corners (88 uV to 225 uV) but open as it is there. The output node is 40.8 fF and 41.5 fF against its own 36 fF. These misses are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -43,132 +43,132 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ff_hot_high_rc
      - code_5n_tt
      - missed on the schematic
-     - 1.26482 (at least 1.35, at most 1.95) at ff_hot_high_rc
+     - 1.27085 (at least 1.35, at most 1.95) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - code_5n
      - met on the schematic
-     - 1.26482 (at least 1.1, at most 2.3) at ff_hot_high_rc
+     - 1.27085 (at least 1.1, at most 2.3) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_2n
      - met on the schematic
-     - -0.952978 % (at least -2, at most 2) at ff_hot_high_rc
+     - -0.954074 % (at least -2, at most 2) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_20n
      - met on the schematic
-     - -1.43347 % (at least -3, at most 3) at ff_hot_high_rc
+     - -1.39286 % (at least -3, at most 3) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - idd_20n
      - missed on the schematic
-     - 165.662 uA (at most 160) at ff_hot_high_rc
+     - 162.719 uA (at most 160) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - residue
      - missed on the schematic
-     - -2.40341 % (at least -0.5, at most 0.5) at ff_hot_high_rc
+     - -2.38889 % (at least -0.5, at most 0.5) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_2n_held
      - met on the schematic
-     - -0.952978 % (at least -2, at most 2) at ff_hot_high_rc
+     - -0.954074 % (at least -2, at most 2) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_20n_held
      - met on the schematic
-     - -1.43347 % (at least -3, at most 3) at ff_hot_high_rc
+     - -1.39286 % (at least -3, at most 3) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - residue_ff
      - missed on the schematic
-     - -2.40341 % (at least -0.5, at most 0.5) at ff_hot_high_rc
+     - -2.38889 % (at least -0.5, at most 0.5) at ff_hot_high_rc
    * - channel
      - ss_cold_high_supply
      - code_5n_tt
      - missed on the schematic
-     - 1.2749 (at least 1.35, at most 1.95) at ss_cold_high_supply
+     - 1.28102 (at least 1.35, at most 1.95) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - code_5n
      - met on the schematic
-     - 1.2749 (at least 1.1, at most 2.3) at ss_cold_high_supply
+     - 1.28102 (at least 1.1, at most 2.3) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_2n
      - met on the schematic
-     - 0.624308 % (at least -2, at most 2) at ss_cold_high_supply
+     - 0.632411 % (at least -2, at most 2) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_20n
      - met on the schematic
-     - -2.2556 % (at least -3, at most 3) at ss_cold_high_supply
+     - -2.19663 % (at least -3, at most 3) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - idd_20n
      - met on the schematic
-     - 158.561 uA (at most 160) at ss_cold_high_supply
+     - 157.366 uA (at most 160) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - residue
      - met on the schematic
-     - 0.230893 % (at least -0.5, at most 0.5) at ss_cold_high_supply
+     - 0.270603 % (at least -0.5, at most 0.5) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_2n_held
      - met on the schematic
-     - 0.624308 % (at least -2, at most 2) at ss_cold_high_supply
+     - 0.632411 % (at least -2, at most 2) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_20n_held
      - met on the schematic
-     - -2.2556 % (at least -3, at most 3) at ss_cold_high_supply
+     - -2.19663 % (at least -3, at most 3) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - residue_ff
      - met on the schematic
-     - 0.230893 % (at least -0.5, at most 0.5) at ss_cold_high_supply
+     - 0.270603 % (at least -0.5, at most 0.5) at ss_cold_high_supply
    * - cout
      - ff_hot_high_rc
      - cout_max
      - missed on the schematic
-     - 42.14772 fF (at most 36) at ff_hot_high_rc
+     - 41.48543 fF (at most 36) at ff_hot_high_rc
    * - cout
      - ss_cold_high_supply
      - cout_max
      - missed on the schematic
-     - 41.28577 fF (at most 36) at ss_cold_high_supply
+     - 40.76581 fF (at most 36) at ss_cold_high_supply
    * - delay
      - ff_hot_high_rc
      - reset_delay
      - met on the schematic
-     - 12.1123 ns (at most 15) at ff_hot_high_rc
+     - 10.9522 ns (at most 15) at ff_hot_high_rc
    * - delay
      - ss_cold_high_supply
      - reset_delay
      - met on the schematic
-     - 12.9567 ns (at most 15) at ss_cold_high_supply
+     - 11.0746 ns (at most 15) at ss_cold_high_supply
    * - loop
      - ff_hot_high_rc
      - ctia_pm
      - met on the schematic
-     - 83.64603 deg (at least 55) at ff_hot_high_rc
+     - 83.64609 deg (at least 55) at ff_hot_high_rc
    * - loop
      - ss_cold_high_supply
      - ctia_pm
      - met on the schematic
-     - 84.34825 deg (at least 55) at ss_cold_high_supply
+     - 84.34888 deg (at least 55) at ss_cold_high_supply
    * - loop_boost
      - ff_hot_high_rc
      - ctia_pm_boost
      - met on the schematic
-     - 81.85554 deg (at least 55) at ff_hot_high_rc
+     - 81.856 deg (at least 55) at ff_hot_high_rc
    * - loop_boost
      - ss_cold_high_supply
      - ctia_pm_boost
      - met on the schematic
-     - 82.4458 deg (at least 55) at ss_cold_high_supply
+     - 82.44729 deg (at least 55) at ss_cold_high_supply
    * - ota_step
      - ff_hot_high_rc
      - fold_min
@@ -193,12 +193,12 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ff_hot_high_rc
      - dump_settle
      - missed on the schematic
-     - 28.3 uV (at least -13, at most 13) at ff_hot_high_rc
+     - 26.6 uV (at least -13, at most 13) at ff_hot_high_rc
    * - reset_settle
      - ss_cold_high_supply
      - dump_settle
      - missed on the schematic
-     - 42.5 uV (at least -13, at most 13) at ss_cold_high_supply
+     - 43.2 uV (at least -13, at most 13) at ss_cold_high_supply
    * - startup
      - ff_hot_high_rc
      - comp_startup
@@ -208,4 +208,4 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ss_cold_high_supply
      - comp_startup
      - met
-     - 0 us (at most 5) at ss_cold_high_supply
+     - 0.0005 us (at most 5) at ss_cold_high_supply

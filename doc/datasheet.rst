@@ -144,16 +144,16 @@ Operating conditions
      -
      - MHz
 
-The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low), and the two crossings ss_cold_low_rc (ss, 1.71 V, -20 C, resistors and capacitors low) and ff_hot_low_supply (ff, 1.71 V, 70 C, resistors and capacitors low). The two combinations that they leave out are in ``doc/crossings.rst``.
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors and capacitors high), ff_hot (ff, 1.89 V, 70 C, resistors and capacitors low), ss_hot (ss, 1.71 V, 70 C, resistors and capacitors high), ff_cold (ff, 1.89 V, -20 C, resistors and capacitors low), and the two crossings ss_cold_low_rc (ss, 1.71 V, -20 C, resistors and capacitors low) and ff_hot_low_supply (ff, 1.71 V, 70 C, resistors and capacitors low). Two of the combinations that they leave out are in ``doc/crossings.rst``.
 
 Results by corner
 -----------------
 
-The figures come from the CI run of commit d10bfa9 (``bash .ci/run`` on a clean clone with an empty HOME, which runs ``make channel`` and then ``signoff run`` on both configurations). In the source column, extracted means the channel's transistors with the core as Magic extracts it from its layout (capacitance only) and bias and OTA on the schematic with estimated wire loads, and model means the model with the parameters that the model bench took from block runs at the same corner. Mismatch rows use 25 or 30 fixed seeds at tt.
+The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean clone with an empty HOME, which runs ``make channel`` and then ``signoff run`` on both configurations). In the source column, extracted means the channel's transistors with the core as Magic extracts it from its layout (capacitance only) and bias and OTA on the schematic with estimated wire loads, and model means the model with the parameters that the model bench took from block runs at the same corner. Mismatch rows use 25 or 30 fixed seeds at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 9 9 9 11 11 9
+   :widths: 26 10 8 8 8 9 9 8 8 9
 
    * - Figure
      - Limit
@@ -162,22 +162,28 @@ The figures come from the CI run of commit d10bfa9 (``bash .ci/run`` on a clean 
      - ff_hot
      - ss_cold_low_rc
      - ff_hot_low_supply
+     - ss_hot
+     - ff_cold
      - Source
    * - Fused code at 5 nA
      - 1.1 to 2.3
-     - 1.440
-     - 1.261
-     - 1.641
-     - 1.634
-     - 1.576
+     - 1.448
+     - 1.267
+     - 1.651
+     - 1.644
+     - 1.586
+     - 1.245
+     - 1.668
      - extracted
    * - Fused code at 2 nA, error from the 5 nA line
      - within 2%
      - +1.24%
-     - +1.34%
-     - +0.56%
-     - +3.27% (missed)
-     - +2.35% (missed)
+     - +1.35%
+     - +0.58%
+     - +3.28% (missed)
+     - +2.37% (missed)
+     - +0.84%
+     - +1.61%
      - extracted
    * - Pulse count alone at 2 nA, error from the line
      - within 2% (stretch)
@@ -186,34 +192,44 @@ The figures come from the CI run of commit d10bfa9 (``bash .ci/run`` on a clean 
      - -100%
      - -100%
      - -100%
+     - -100%
+     - -100%
      - extracted
    * - Fused code at 20 nA, error from the line
      - within 3%
-     - -2.66%
-     - -2.63%
-     - -2.44%
-     - -4.26% (missed)
-     - -3.38% (missed)
+     - -2.60%
+     - -2.57%
+     - -2.39%
+     - -4.17% (missed)
+     - -3.33% (missed)
+     - -2.13%
+     - -3.09% (missed)
      - extracted
    * - Fused code at 0.5 nA, error from the line
      - within 3% (stretch)
      - +1.17%
      - +1.32%
-     - +0.53%
-     - +3.24%
+     - +0.54%
+     - +3.25%
      - +2.37%
+     - +0.83%
+     - +1.52%
      - model
    * - Model against the transistors at 2, 5, 10 and 20 nA, largest
      - 1%
-     - 0.23%
-     - 0.13%
-     - 0.23%
-     - 0.17%
-     - 0.59%
+     - 0.15%
+     - 0.21%
+     - 0.20%
+     - 0%
+     - 0.65%
+     - 0.63%
+     - 0.21%
      - model and extracted
    * - Fused-code sigma at 20 nA, 25 samples
      - 1.5%
-     - 1.25%
+     - 1.38%
+     -
+     -
      -
      -
      -
@@ -221,23 +237,29 @@ The figures come from the CI run of commit d10bfa9 (``bash .ci/run`` on a clean 
      - extracted
    * - Crossing to reset-switch closing at 20 nA
      - 15 ns
+     - 11.1 ns
      - 12.7 ns
-     - 14.7 ns
-     - 11.8 ns
-     - 14.3 ns
-     - 12.6 ns
+     - 10.6 ns
+     - 12.3 ns
+     - 11.3 ns
+     - 13.8 ns
+     - 9.2 ns
      - extracted
    * - CTIA phase margin, switch closed
      - 55 deg
      - 83.8 deg
      - 84.2 deg
-     - 83.6 deg
+     - 83.7 deg
      - 84.2 deg
      - 83.5 deg
+     - 82.7 deg
+     - 85.0 deg
      - extracted
    * - Analog supply current at 20 nA
      - 160 uA
-     - 159.0 uA
+     - 156.9 uA
+     -
+     -
      -
      -
      -
@@ -246,37 +268,43 @@ The figures come from the CI run of commit d10bfa9 (``bash .ci/run`` on a clean 
    * - Comparator start-up after a 10 us supply ramp
      - 5 us
      - 0 us
-     - 0.66 us
+     - 0.67 us
      - 0 us
-     - 0.66 us
+     - 0.67 us
+     - 0 us
+     - 0 us
      - 0 us
      - extracted
    * - Reset residue, share of the packet
      - within 0.5% (own)
-     - +1.33%
-     - +1.64%
-     - -0.21%
-     - +5.13%
-     - +3.41%
+     - +1.36%
+     - +1.68%
+     - -0.15%
+     - +5.18%
+     - +3.46%
+     - +0.67%
+     - +1.94%
      - extracted
    * - Input error at the opening, natural less forced reset
      - 13 uV (own)
+     - 110 uV
+     - 92 uV
      - 111 uV
-     - 91 uV
-     - 112 uV
-     - 176 uV
-     - 223 uV
+     - 177 uV
+     - 225 uV
+     - 135 uV
+     - 88 uV
      - extracted
 
-The 2 nA and 20 nA errors are the worst of the logic's own code and of the codes with both clock roundings at either end of their quarter-cycle bound, so a chip whose resets fall at another clock phase stays within them. The quarter-cycle bound assumes a clock of 50% duty; a falling edge that is off the middle of the period by a share d of it widens the bound to (1/4 + d) of a cycle. The errors of the logic's own code at 20 nA are -2.32% at tt, -2.44% at ss_cold, -2.28% at ff_hot, -4.07% at ss_cold_low_rc and -3.15% at ff_hot_low_supply.
+The 2 nA and 20 nA errors are the worst of the logic's own code and of the codes with both clock roundings at either end of their quarter-cycle bound, so a chip whose resets fall at another clock phase stays within them. The quarter-cycle bound assumes a clock of 50% duty; a falling edge that is off the middle of the period by a share d of it widens the bound to (1/4 + d) of a cycle. The errors of the logic's own code at 20 nA are -2.39% at tt, -2.43% at ss_cold, -2.21% at ff_hot, -4.02% at ss_cold_low_rc, -3.09% at ff_hot_low_supply, -1.94% at ss_hot and -2.77% at ff_cold.
 
-At the two crossing corners the transfer rows miss because of the residue. The first interval of a conversion follows a forced reset, which leaves the input settled, while every later interval follows a natural reset, which leaves 5.1% and 3.4% of the packet on Cf there. The attempts to end both resets alike, and why none of them is in the design, are in ``doc/failures.rst`` under Equal packets.
+The transfer rows miss because of the residue. The first interval of a conversion follows a forced reset, which leaves the input settled, while every later interval follows a natural reset, which leaves 5.2% and 3.5% of the packet on Cf at the two crossing corners and 1.9% at ff_cold. Both rows miss at ss_cold_low_rc and ff_hot_low_supply, and the 20 nA row also misses at ff_cold, where the 2 nA row holds. The attempts to end both resets alike, and why none of them is in the design, are in ``doc/failures.rst`` under Equal packets.
 
-The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion (the CI run of commit d10bfa9).
+The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion (the CI run of commit 1df5371).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 10 10 10 10 10
+   :widths: 14 26 8 8 8 9 9 8 8
 
    * - Part
      - Measured as
@@ -285,45 +313,55 @@ The channel's post script prints the dead time with its three parts, each a mean
      - ff_hot
      - ss_cold_low_rc
      - ff_hot_low_supply
+     - ss_hot
+     - ff_cold
    * - Crossing to switch
      - out crossing vth to the switch gate rst rising through half supply
+     - 11.1 ns
      - 12.7 ns
-     - 14.7 ns
-     - 11.8 ns
-     - 14.3 ns
-     - 12.6 ns
+     - 10.6 ns
+     - 12.3 ns
+     - 11.3 ns
+     - 13.8 ns
+     - 9.2 ns
    * - Switch closed
      - rst rising to rst falling through half supply
-     - 24.2 ns
+     - 24.3 ns
      - 27.1 ns
      - 24.3 ns
      - 21.1 ns
-     - 21.1 ns
+     - 21.2 ns
+     - 25.2 ns
+     - 23.6 ns
    * - Recovery
      - the rest of T_d, the CTIA's recovery after the switch opens and the change of the residue with current
-     - 21.3 ns
+     - 21.1 ns
      - 24.0 ns
-     - 10.3 ns
-     - 50.9 ns
-     - 35.6 ns
+     - 10.1 ns
+     - 50.4 ns
+     - 35.4 ns
+     - 13.9 ns
+     - 26.3 ns
    * - Dead time T_d
      - solved from the 5 nA and 20 nA codes
-     - 58.3 ns
-     - 65.8 ns
-     - 46.4 ns
-     - 86.3 ns
-     - 69.4 ns
+     - 56.5 ns
+     - 63.9 ns
+     - 45.0 ns
+     - 83.8 ns
+     - 67.9 ns
+     - 52.9 ns
+     - 59.1 ns
 
 Transfer curves
 ---------------
 
 .. image:: transfer.png
 
-The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time, and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit d10bfa9.
+The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time, and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit 1df5371.
 
-.. list-table:: Model parameters at each corner (model bench of the CI run of commit d10bfa9)
+.. list-table:: Model parameters at each corner (model bench of the CI run of commit 1df5371)
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 26 9 9 9 9 9 9 9
 
    * - Parameter
      - tt
@@ -331,58 +369,76 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
      - ff_hot
      - ss_cold_low_rc
      - ff_hot_low_supply
+     - ss_hot
+     - ff_cold
    * - Feedback capacitance Cf, with the switch and wiring
-     - 54.0 fF
-     - 62.3 fF
-     - 46.4 fF
-     - 46.4 fF
-     - 46.4 fF
+     - 54.3 fF
+     - 62.6 fF
+     - 46.7 fF
+     - 46.7 fF
+     - 46.7 fF
+     - 62.6 fF
+     - 46.7 fF
    * - Packet Q0, with Cin/A0
-     - 34.2 fC
-     - 39.1 fC
-     - 30.3 fC
-     - 29.6 fC
-     - 30.8 fC
+     - 34.0 fC
+     - 38.9 fC
+     - 30.1 fC
+     - 29.4 fC
+     - 30.6 fC
+     - 39.5 fC
+     - 29.4 fC
    * - OTA transconductance gm and mean gain A0 over the ramp
      - 676 uS, 4915
      - 722 uS, 5260
      - 627 uS, 4381
      - 722 uS, 5260
-     - 612 uS, 3695
+     - 613 uS, 3695
+     - 656 uS, 3510
+     - 700 uS, 4902
    * - Output node C_o
-     - 33.6 fF
-     - 34.0 fF
-     - 33.2 fF
-     - 34.0 fF
-     - 33.1 fF
+     - 33.3 fF
+     - 33.7 fF
+     - 32.9 fF
+     - 33.7 fF
+     - 32.8 fF
+     - 36.5 fF
+     - 32.1 fF
    * - Crossing delay t_d, reset pulse t_p, hand-over T_x
-     - 13.0, 24.3, 9.5 ns
-     - 15.1, 27.1, 7.8 ns
-     - 12.1, 24.4, 11.8 ns
-     - 14.6, 21.0, 10.5 ns
-     - 13.1, 21.2, 12.0 ns
+     - 11.4, 24.3, 9.4 ns
+     - 13.3, 27.1, 7.7 ns
+     - 10.8, 24.4, 11.6 ns
+     - 12.7, 21.2, 10.4 ns
+     - 11.7, 21.2, 11.9 ns
+     - 14.1, 25.2, 9.2 ns
+     - 9.4, 23.6, 10.1 ns
    * - Reset time t_r = t_d + t_p + T_x
+     - 45.1 ns
+     - 48.2 ns
      - 46.7 ns
-     - 50.0 ns
-     - 48.3 ns
-     - 46.2 ns
-     - 46.3 ns
+     - 44.3 ns
+     - 44.8 ns
+     - 48.5 ns
+     - 43.2 ns
    * - Residue of a natural reset at 5 nA
-     - +1.34%
-     - +1.67%
-     - -0.19%
-     - +5.20%
-     - +3.44%
+     - +1.37%
+     - +1.70%
+     - -0.14%
+     - +5.26%
+     - +3.48%
+     - +0.67%
+     - +1.97%
    * - Switch step on the output at the opening
-     - -10.6 mV
-     - -8.2 mV
-     - -20.6 mV
-     - -11.6 mV
-     - -25.0 mV
+     - -3.8 mV
+     - -2.5 mV
+     - -12.6 mV
+     - -3.8 mV
+     - -17.7 mV
+     - -3.0 mV
+     - -2.7 mV
 
 The model keeps the change of the residue with current as a term of its own, so the dead time solved from its codes is the reset time t_r plus (r(20 nA) - r(5 nA)) / 15 nA, where r is the residue of a natural reset. Its t_d and t_p are within about 0.3 ns of the crossing-to-switch and switch-closed parts at tt, so the recovery stands for T_x and the residue term. At the two crossing corners the residue term is the larger part of the recovery.
 
-With the half-cycle bit the logic's steps are half a cycle, so a reset that the model places a few ns off can land in the next half cycle. In the CI run of commit d10bfa9 the model agrees with the transistors within 0.59% at every corner (model_agree), the largest at ff_hot_low_supply. The input leakage that the bench finds (about -0.8 pA to -1.2 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by about 0.04%.
+With the half-cycle bit the logic's steps are half a cycle, so a reset that the model places a few ns off can land in the next half cycle. In the CI run of commit 1df5371 the model agrees with the transistors within 0.65% at every corner (model_agree), the largest at ff_hot_low_supply. The input leakage that the bench finds (about -0.8 pA to -1.4 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by about 0.04%.
 
 Offsets and mismatch
 --------------------
@@ -399,26 +455,26 @@ The locked rows are judged at tt with the sign-off's 25 or 30 fixed seeds.
      - Source
    * - Comparator offset sigma, 30 samples, untrimmed
      - 3 mV
-     - 4.23 mV (missed)
+     - 3.20 mV (missed)
      - extracted
    * - OTA boost step sigma, 30 samples
      - 50 uV
-     - 29.4 uV
+     - 36.3 uV
      - schematic OTA
    * - Input error at the switch opening, sigma, 30 samples
      - 21 uV
-     - 55.6 uV (missed)
+     - 71.3 uV (missed)
      - extracted
    * - Code sigma at 20 nA, 25 samples
      - 1.5%
-     - 1.25%
+     - 1.38%
      - extracted
 
-The model bench draws the offsets and the boost step over 20 seeds of its own at every corner, for the model's sigma terms. These are estimates from 20 samples (a sigma from 20 samples is uncertain by about 16%), from the CI run of commit d10bfa9.
+The model bench draws the offsets and the boost step over 20 seeds of its own at every corner, for the model's sigma terms. These are estimates from 20 samples (a sigma from 20 samples is uncertain by about 16%), from the CI run of commit 1df5371.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 26 9 9 9 9 9 9 9
 
    * - Figure, 20 samples, model bench
      - tt
@@ -426,46 +482,56 @@ The model bench draws the offsets and the boost step over 20 seeds of its own at
      - ff_hot
      - ss_cold_low_rc
      - ff_hot_low_supply
+     - ss_hot
+     - ff_cold
    * - Comparator offset sigma (extracted core)
-     - 4.62 mV
-     - 5.53 mV
-     - 4.89 mV
-     - 5.53 mV
-     - 4.90 mV
+     - 3.17 mV
+     - 4.09 mV
+     - 3.05 mV
+     - 4.09 mV
+     - 3.12 mV
+     - 3.65 mV
+     - 2.91 mV
    * - OTA offset sigma (schematic OTA)
      - 1.49 mV
-     - 1.54 mV
-     - 1.46 mV
-     - 1.54 mV
+     - 1.55 mV
      - 1.47 mV
+     - 1.55 mV
+     - 1.47 mV
+     - 1.44 mV
+     - 1.57 mV
    * - OTA boost step sigma (schematic OTA)
-     - 33.7 uV
-     - 49.3 uV
-     - 49.1 uV
-     - 49.3 uV
-     - 50.3 uV
+     - 33.4 uV
+     - 39.6 uV
+     - 56.8 uV
+     - 39.6 uV
+     - 57.4 uV
+     - 29.8 uV
+     - 35.3 uV
    * - Code sigma at 20 nA from these three, model
-     - 0.83%
-     - 0.97%
-     - 0.99%
-     - 1.10%
-     - 0.96%
+     - 0.65%
+     - 0.76%
+     - 0.87%
+     - 0.86%
+     - 0.93%
+     - 0.68%
+     - 0.67%
 
-The offsets move the 0.6 V swing and so the packet, which the line fitted at 5 nA on each chip removes. They still spread the absolute code: at 20 nA and tt the comparator's offset gives 0.72%, the OTA's 0.24% and the boost step 0.34% in the model. The rest of the measured 1.25% is the boost current still fading when the switch opens, which follows the shaper's timing mismatch and which the model does not cover.
+The offsets move the 0.6 V swing and so the packet, which the line fitted at 5 nA on each chip removes. They still spread the absolute code: at 20 nA and tt the comparator's offset gives 0.50%, the OTA's 0.24% and the boost step 0.34% in the model. The rest of the measured 1.38% is the boost current still fading when the switch opens, which follows the shaper's timing mismatch and which the model does not cover.
 
-The comparator's input noise is about 300 uV rms (268 uV at ff_hot), taken from .noise at its trip point as the output noise over the whole chain's gain. It moves a 20 nA crossing by about 0.8 ns and the 20 nA code by about 0.02% sigma. This is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+The comparator's input noise is about 320 uV rms at tt (220 uV at ff_cold to 590 uV at ss_hot), taken from .noise at its trip point as the output noise over the whole chain's gain. At tt it moves a 20 nA crossing by about 0.8 ns and the 20 nA code by about 0.02% sigma. This is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
 
 Supply current and area
 -----------------------
 
-The analog supply draws 159.0 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit d10bfa9). The same run gives 152.2 uA at ss_cold, 166.0 uA at ff_hot, 152.4 uA at ss_cold_low_rc and 159.1 uA at ff_hot_low_supply, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 3092 um2 and passes DRC in KLayout and Magic and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit d10bfa9). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
+The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 1df5371). The same run gives 150.9 uA at ss_cold, 163.1 uA at ff_hot, 151.2 uA at ss_cold_low_rc, 156.2 uA at ff_hot_low_supply, 154.9 uA at ss_hot and 160.3 uA at ff_cold, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 2976 um2 and passes DRC in KLayout and Magic and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit 1df5371). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
 
 .. image:: core_layout.png
 
 Linearity from the model
 ------------------------
 
-``make linearity`` takes the parameters of the CI run of commit d10bfa9 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle). CI does not run it. The table below is its output for that run.
+``make linearity`` takes the parameters of the CI run of commit 1df5371 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle). CI does not run it. The table below is its output for that run.
 
 .. list-table::
    :header-rows: 1
@@ -478,39 +544,51 @@ Linearity from the model
      - At 0.1 nA
      - Noise at 20 nA, sigma
    * - tt
-     - -2.69%
+     - -2.64%
      - 20 nA
      - +1.17%
-     - +0.24%
-     - 0.018%
+     - +0.23%
+     - 0.020%
    * - ss_cold
-     - -2.60%
+     - -2.55%
      - 20 nA
      - +1.32%
      - +0.53%
-     - 0.020%
+     - 0.023%
    * - ff_hot
-     - -2.57%
+     - -2.52%
      - 20 nA
      - -0.56%
      - -0.56%
      - 0.015%
    * - ss_cold_low_rc
-     - -4.25%
+     - -4.21%
      - 20 nA
-     - +3.24%
+     - +3.25%
      - +2.45%
-     - 0.016%
+     - 0.019%
    * - ff_hot_low_supply
-     - -3.59%
+     - -3.55%
      - 20 nA
      - +2.37%
      - +1.76%
-     - 0.016%
+     - 0.015%
+   * - ss_hot
+     - -2.27%
+     - 20 nA
+     - +0.83%
+     - +0.23%
+     - 0.041%
+   * - ff_cold
+     - -3.10%
+     - 20 nA
+     - +1.52%
+     - +0.43%
+     - 0.013%
 
-Below about 3.5 nA no reset falls in the window, and the code rests on the first interval alone, which carries no residue and lasts tens of microseconds at 0.5 nA, so the clock rounding is small. The error there sits near the residue share that the 5 nA fit carries. The summing node's leakage of about -1.2 pA lowers the code by about 1.2% at 0.1 nA. The model stays within the 3% of the stretch row down to 0.1 nA at tt, ss_cold and ff_hot, and reads +3.24% at 0.5 nA at ss_cold_low_rc, where the residue share that the 5 nA fit carries is largest.
+Below about 3.5 nA no reset falls in the window, and the code rests on the first interval alone, which carries no residue and lasts tens of microseconds at 0.5 nA, so the clock rounding is small. The error there sits near the residue share that the 5 nA fit carries. The summing node's leakage of about -1.2 pA lowers the code by about 1.2% at 0.1 nA. The model stays within the 3% of the stretch row down to 0.1 nA at tt, ss_cold, ff_hot, ss_hot and ff_cold, and reads +3.25% at 0.5 nA at ss_cold_low_rc, where the residue share that the 5 nA fit carries is largest.
 
 Open items
 ----------
 
-The comparator offset sigma (4.23 mV against 3 mV), the output node capacitance (42.5 fF against the design's own 36 fF), the input error at the switch opening under mismatch (55.6 uV against its own 21 uV), the difference between a natural and a forced reset at the opening (91 uV to 223 uV against its own 13 uV) and the reset residue (up to +5.1% against its own 0.5%) are missed, each after the attempts recorded in ``doc/failures.rst``. The fused code at 2 nA and at 20 nA misses at the two crossing corners, ss_cold_low_rc and ff_hot_low_supply. These are listed in ``signoff/pending``.
+The comparator offset sigma (3.20 mV against 3 mV), the output node capacitance (41.9 fF at tt and 50.9 fF at ss_hot against the design's own 36 fF), the input error at the switch opening under mismatch (71.3 uV against its own 21 uV), the difference between a natural and a forced reset at the opening (88 uV to 225 uV against its own 13 uV) and the reset residue (up to +5.2% against its own 0.5%) are missed, each after the attempts recorded in ``doc/failures.rst``. The fused code at 2 nA misses at the two crossing corners, ss_cold_low_rc and ff_hot_low_supply, and the fused code at 20 nA misses there and at ff_cold. These are listed in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. R19 to R25 come from a reading of the built channel's CI run (commit 20e16e9) and of its delay deck at the five corners that the sign-off now holds. The table keeps every finding, its fix and the test or run that covers it.
+The channel plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. Each finding is a failing case worked through by hand at the worst corner. A second reading of the plan against the specification added case S1. R10 to R13 were found in the first cut's CI run and in reruns of its run folders, and R14 to R18 in a review of the amended plan against its budgets, after which the plan was mended. R19 to R25 come from a reading of the built channel's CI run (commit 20e16e9) and of its delay deck at the five corners that the sign-off then held, and R26 from the delay bench at ss_hot, one of the two corners added after them. The table keeps every finding, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The channel plan was reviewed before design work by reviewers who had no part in
      - minor
      - One formula and one dead-time definition, errors where PDK_ROOT, FLOW_HOME or PYTHON_EXE is unset, and parallel units as one kit instance with m and mult. The layout scripts are redrawn with the OTA and the bias.
      - The README and datasheet read at review, ``.ci/run``, and the unchanged nominal figures of ota_step before and after the grouping.
+   * - R26
+     - reset_delay read 17.8 ns at ss, 1.71 V, 70 C, a corner no bench had run.
+     - serious
+     - Comparator tails copy the bias block's current; the third stage is folded into the second.
+     - reset_delay and core_delay at seven corners.

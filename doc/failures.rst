@@ -100,7 +100,7 @@ Offset of 4.07 mV
 Comparator, fourth cut
 ----------------------
 
-The fourth cut keeps the third cut's stages with a wider first-stage tail (w = 3), an NMOS pair of 3/1 in place of 2/1.5 at the same gate area, stage-1 diodes of twice the area and output copies at 1.5 times the stage-4 current, and draws the comparator in hand-placed rows. Figures from runs on commit 54d62fc, extracted core. Its figures in the channel's sign-off run are in the README.
+The fourth cut keeps the third cut's stages with a wider first-stage tail (w = 3), an NMOS pair of 3/1 in place of 2/1.5 at the same gate area, stage-1 diodes of twice the area and output copies at 1.5 times the stage-4 current, and draws the comparator in hand-placed rows. Figures from runs on commit 54d62fc, extracted core. It was the design until the sixth cut below.
 
 Extracted delay of 18 ns at ss_cold
    Extracted netlists rebuilt with one net's wiring removed at a time showed that the output-stage node ``o5`` costs about 0.6 ns for each fF of wiring and ``o``, ``o4`` and the stage-2 and stage-3 outputs 0.1 ns to 0.3 ns per fF, and that all the comparator's wiring together cost about 8 ns. The comparator is now drawn one stage to a row, flush left, with the stage-4 devices, the output stage and the inverters in one row, no end dummies on pairs after the first stage, and the fast nets on the tracks nearest their row. core_delay at ss_cold fell from 17.95 ns to 14.42 ns. Narrower rows from the automatic placement made it worse (19 ns to 21 ns), because more nets needed vertical spines.
@@ -237,6 +237,56 @@ The channel with the fifth cut
 
 The fifth cut with the fourth cut's pair
    With the NMOS pair back at 3/1 behind the same cascodes (the same runs) the offset is 3.85 mV over 30 samples, ``out`` 41.2 fF and reset_delay 13.33 ns at ss_cold, and fused_20n is -2.82%, -2.78% and -2.82% at tt, ss_cold and ff_hot. The residue at ff_hot becomes +0.98%, so residue_ff, met at -0.21% with the fourth cut, would fail, and fused_20n at ff_hot_low_supply falls from -3.38% to -3.69%. Restoring residue_ff means tuning the fade again against the comparator, which is the cancellation that the equal-packet rows are meant to replace, for an offset row that stays open either way. The design keeps the fourth cut. The recorded attempts on comp_offset_sigma are now the first, third and fourth cuts and these two fifth cuts.
+
+Comparator, sixth cut
+---------------------
+
+The sixth cut is the design. It keeps the fourth cut's first stage, fourth stage and output stage, copies every tail from a current that the bias block sends, and has no third stage. Figures come from the delay bench on the extracted core, at bc00b84 for the fourth cut and in the CI run of commit 1df5371 for the sixth, and from reruns of their run folders where an entry says so.
+
+Delay of 17.8 ns with slow devices hot
+   At ss_hot (ss, 1.71 V, 70 C, high R and C) reset_delay read 17.8 ns against 15 ns, 17.4 ns of it from out crossing vth to cmp (``comparator_ns``), and core_delay 17.0 ns. No bench had run slow devices hot, because the sign-off corners paired them with cold only. A small-signal run of the extracted comparator at its trip point gave the cause. The second, third and fourth stages had gains of only 1.7, 2.0 and 1.3, each with a time constant of 1.3 ns to 2.5 ns at ss_hot, and the output stage's time constant was 8 ns at ss_hot and ss_cold against 3.2 ns at tt. The tails copied a reference taken from the threshold input through a long NMOS, which carried 0.83 uA at ss_hot against 0.98 uA at ss_cold and 1.07 uA at tt, so the current was least where the mobility is lowest. The tails now copy 1 uA from a PMOS unit of the bias block, sent to the core as a current (``icomp``), and the third stage is gone, with the second stage's tail doubled, which keeps about the same gain ahead of the output stage with one time constant less. The reference branches go with it, and the channel draws 156.9 uA at tt against 159.0 uA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Fourth cut
+        - Sixth cut
+      * - tt
+        - 12.7 ns
+        - 11.1 ns
+      * - ss_cold
+        - 14.7 ns
+        - 12.7 ns
+      * - ff_hot
+        - 11.8 ns
+        - 10.6 ns
+      * - ss_cold_low_rc
+        - 14.3 ns
+        - 12.3 ns
+      * - ff_hot_low_supply
+        - 12.6 ns
+        - 11.3 ns
+      * - ss_hot
+        - 17.8 ns
+        - 13.8 ns
+      * - ff_cold
+        - 9.0 ns
+        - 9.2 ns
+
+The variants below were simulated from the netlists that they describe, without commits of their own, on the extracted core.
+
+Tails on the shaper's bias line
+   Tails mirrored straight from vbs gave 15.1 ns at ss_hot, but vbs then ran 3.2 fF from rst_b, and the reset edges moved it by a few mV, so t_p grew by 2.6 ns at tt. A unit on vbs feeding the old mirror gave 16.4 ns and 1.5 ns more t_p. The bias now arrives as a current, and vbs reaches the shaper alone, as before. t_p and the boost time are within 0.15 ns of the fourth cut's at every corner.
+
+Wider output copies
+   Output copies 1.5 times wider took 0.7 ns off at every corner for 2.3 uA more at tt, and were not kept.
+
+Switch gates beside the summing node
+   The rows of the sixth cut moved the tracks above the switch row, and rst ran 0.87 fF and rst_b 0.30 fF from ``in``, against 0.37 fF and 0.61 fF before. Their edges then put about 1 fC on the input at every reset, the residue at tt rose from 1.33% to 1.86% and fused_20n fell to -2.85%. With the two capacitances set back to their old values in the extracted netlist, the channel read a residue of 1.31% and fused_20n -2.60%, so the comparator itself moved neither. ``in`` now takes a track with a free neighbour, as ``out`` does, and lies 0.26 fF from rst and 0.38 fF from rst_b.
+
+Mismatch figures on other draws
+   The extracted core lists fewer devices, so every seed draws other mismatch in the OTA and the shaper too. reset_settle_sigma read 72.3 uV over 90 samples against 58.9 uV for the fourth cut, but the spread from the quartiles (interquartile range over 1.349) is 57.7 uV against 59.8 uV, and the nominal change of the input error with the boost current left at the opening is 2.2 uV per uA in both, so the larger figure comes from a few far samples. comp_offset_sigma reads 3.20 mV over 30 samples and 3.69 mV over 90, against 3.72 mV over 90 for the fourth cut.
 
 OTA
 ---
