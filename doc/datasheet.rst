@@ -519,7 +519,7 @@ The model bench draws the offsets and the boost step over 20 seeds of its own at
 
 The offsets move the 0.6 V swing and so the packet, which the line fitted at 5 nA on each chip removes. They still spread the absolute code: at 20 nA and tt the comparator's offset gives 0.50%, the OTA's 0.24% and the boost step 0.34% in the model. The rest of the measured 1.38% is the boost current still fading when the switch opens, which follows the shaper's timing mismatch and which the model does not cover.
 
-The comparator's input noise is about 320 uV rms at tt (220 uV at ff_cold to 590 uV at ss_hot), taken from .noise at its trip point as the output noise over the whole chain's gain. At tt it moves a 20 nA crossing by about 0.8 ns and the 20 nA code by about 0.02% sigma. This is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient.
+The comparator's input noise is about 320 uV rms at tt (220 uV at ff_cold to 590 uV at ss_hot), taken from .noise at its trip point as the output noise over the whole chain's gain. At tt it moves a 20 nA crossing by about 0.8 ns and the 20 nA code by about 0.02% sigma. This is an estimate, because ngspice has no periodic noise analysis and its devices make no noise in a transient. It covers the comparator alone. The CTIA's own noise, which each switch opening freezes on the 10 pF input and the loop then moves onto Cf, is not included here, in the model or in the linearity table, and is open in ``signoff/pending`` (model_ctia_noise), so these noise figures are a lower bound of the code's noise.
 
 Supply current and area
 -----------------------
@@ -531,7 +531,7 @@ The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a convers
 Linearity from the model
 ------------------------
 
-``make linearity`` takes the parameters of the CI run of commit 1df5371 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle). CI does not run it. The table below is its output for that run.
+``make linearity`` takes the parameters of the CI run of commit 1df5371 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle), and the comparator's noise at 20 nA. CI does not run it. The table below is its output for that run.
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +542,7 @@ Linearity from the model
      - At
      - Worst, 0.1 to 0.5 nA
      - At 0.1 nA
-     - Noise at 20 nA, sigma
+     - Comparator noise at 20 nA, sigma
    * - tt
      - -2.64%
      - 20 nA

@@ -52,7 +52,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, V
 | channel | `cells/channel.spice` | bias, ota and core |
 | control | `rtl/conversion_control.sv` | window, Gray-coded pulse capture on both clock edges, the two 16-bit counters and the half-cycle bit |
 | fusion | `epiresidualcount/fusion.py` | fused code and errors against the 5 nA line from a channel run |
-| model | `epiresidualcount/model.py` | behavioural model of the channel: packet, residue, dead time, offsets, noise, the logic's counts and the fused code |
+| model | `epiresidualcount/model.py` | behavioural model of the channel: packet, residue, dead time, offsets, comparator noise, the logic's counts and the fused code |
 
 ## Results
 
