@@ -23,7 +23,7 @@ xnt ns b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 p
 * bias current, so o never leaves b by more than a few tens of mV.
 xd1 b b c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ w/l of 0.43 for a gain of about 5, area doubled for matching
 xd2 o o c vssa sky130_fd_pr__nfet_01v8 w=0.6 l=1.4 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ matched to xd1
-xct c bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.8 uA for both diodes
+xct c bn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.7 uA for both diodes
 
 * The tails copy a current from the bias block, so they keep it hot,
 * where the stages are slowest.
