@@ -8,15 +8,18 @@ runs.
 import csv
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 from epiresidualcount import model
 from epiresidualcount.fusion import FIT_CURRENT
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc", "ff_hot_low_supply", "ss_hot", "ff_cold")
+# the sign-off corners, in the order of the locked limits
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "channel.limits.toml"
+CORNERS = tuple(corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"])
 COMPARED = (2e-9, 5e-9, 10e-9, 20e-9)
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ss_cold_low_rc": "tab:olive",
-           "ff_hot_low_supply": "tab:purple", "ss_hot": "tab:brown", "ff_cold": "tab:cyan"}
+COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:green", "tab:red", "tab:olive", "tab:purple", "tab:brown", "tab:cyan",
+                             "tab:pink", "tab:gray", "tab:orange")))
 
 
 def read_values(spec):
