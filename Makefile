@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set; it must name a python with the klayout module))
 CORE_CELLS := cells/core.spice cells/comparator.spice cells/shaper.spice
 
-.PHONY: cosim channel model logic reset gds picture core crossings stepfit flow datasheet linearity test pytest clean
+.PHONY: cosim channel model logic reset gds implants picture core crossings stepfit flow datasheet linearity test pytest clean
 .DELETE_ON_ERROR:
 
 cosim: build/cosim/control3.so
@@ -30,6 +30,10 @@ reset:
 	signoff sim signoff/channel.toml reset --corner tt
 
 gds: build/gds/core.gds
+
+# the kit's implant enclosure rules nsd.5a and psd.5a, which the sign-off's DRC decks lack
+implants: build/gds/core.gds
+	$(KLAYOUT_PYTHON) layout/implants.py $<
 
 # the picture is committed, so it is remade only on request
 picture: build/gds/core.gds
@@ -83,9 +87,10 @@ build/venv/.plots: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	touch $@
 
-# both configurations run whole, and either one failing fails the target
+# the implant check and both configurations run whole, and any one failing fails the target
 test: pytest cosim build/gds/core.gds
-	status=0; for config in signoff/core.toml signoff/channel.toml; do \
+	status=0; $(KLAYOUT_PYTHON) layout/implants.py build/gds/core.gds || status=1; \
+	for config in signoff/core.toml signoff/channel.toml; do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 

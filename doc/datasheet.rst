@@ -524,7 +524,7 @@ The comparator's input noise is about 320 uV rms at tt (220 uV at ff_cold to 590
 Supply current and area
 -----------------------
 
-The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 1df5371). The same run gives 150.9 uA at ss_cold, 163.1 uA at ff_hot, 151.2 uA at ss_cold_low_rc, 156.2 uA at ff_hot_low_supply, 154.9 uA at ss_hot and 160.3 uA at ff_cold, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 2976 um2 and passes DRC in KLayout and Magic and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit 1df5371). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
+The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 1df5371). The same run gives 150.9 uA at ss_cold, 163.1 uA at ff_hot, 151.2 uA at ss_cold_low_rc, 156.2 uA at ff_hot_low_supply, 154.9 uA at ss_hot and 160.3 uA at ff_cold, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the kit's implant enclosure rules nsd.5a and psd.5a (0.125 um around diffusion and tap), which those decks do not hold, in the project's own check ``make implants``, and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit 1df5371). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
 
 .. image:: core_layout.png
 

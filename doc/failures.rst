@@ -412,6 +412,9 @@ MIM width and length swapped
 DRC findings while drawing
    KLayout flagged a 25 nm lvtn gap between abutting low-threshold devices, Magic flagged a dummy's gate bar without met1 enclosure and notches between close via landings on narrow tracks. lvtn now reaches the device edges, the bar spans both contacts and close landings are merged.
 
+Tap ends flush with their implant
+   The tap strip under each device ran to the block's edge with its implant, so at every end of a run of abutting blocks the tap had no implant around it: 52 places against nsd.5a and 62 against psd.5a, which the sign-off's decks do not hold. The tap now stops 0.125 um inside its implant at each end of a run, the licons follow it, and ``make implants`` checks both rules on every drawn core. The extracted capacitances moved by less than 1 aF on every signal net.
+
 Model
 -----
 

@@ -53,6 +53,7 @@ PIN_PITCH = 420
 TRACK_PITCH = 460
 SPINE_PITCH = 660
 CAP_CLEARANCE = 700
+IMPLANT_OVER_TAP = 125
 
 
 def snap(value):
@@ -133,7 +134,9 @@ class Mos:
     """One diffusion island of fingers and contacted strips, with a tap strip below.
 
     Strips and gates on the body net go down to the tap's rail, and the others rise as pins.
-    Only the first of a run of abutting blocks raises its rail as a body pin.
+    Only the first of a run of abutting blocks raises its rail as a body pin. The tap stops
+    0.125 um inside its implant at each end of the run (nsd.5a, psd.5a), and runs on into
+    the next block's tap elsewhere.
     """
 
     def __init__(self, model, width, length, gates, strips, body):
@@ -144,8 +147,8 @@ class Mos:
         self.height = DIFF_Y + width + 495
         self.fit(True)
 
-    def fit(self, body_pin):
-        self.body_pin = body_pin
+    def fit(self, body_pin, last=True):
+        self.body_pin, self.last = body_pin, last
         self.centres = [(720 if body_pin else 280) + i * (2 * self.edge + self.l) for i in range(len(self.strips))]
         self.width = self.centres[-1] + 145 + 250
 
@@ -156,10 +159,11 @@ class Mos:
         pad = top + 235
 
         # tap strip and rail
-        box("tap", x, y, x + self.width, y + TAP_TOP)
+        tap_left, tap_right = x + IMPLANT_OVER_TAP * self.body_pin, x + self.width - IMPLANT_OVER_TAP * self.last
+        box("tap", tap_left, y, tap_right, y + TAP_TOP)
         box("li", x, y + 60, x + self.width, y + 230)
         box("m1", x, y + 30, x + self.width, y + 260)
-        for cx in range(x + 205, x + self.width - 204, 340):
+        for cx in range(tap_left + 205, tap_right - 204, 340):
             cut("licon", cx, y + 145, 170)
         for cx in range(x + 215, x + self.width - 214, 360):
             cut("mcon", cx, y + 145, 170)
@@ -439,9 +443,12 @@ def place(devices):
 
 
 def positions(row):
-    for before, block in zip(row, row[1:]):
+    starts = [True] + [before.kind == "cap" or gap(before, block) > 0 or before.body != block.body
+                       for before, block in zip(row, row[1:])]
+    for i, block in enumerate(row):
         if block.kind != "cap":
-            block.fit(before.kind == "cap" or gap(before, block) > 0 or before.body != block.body)
+            following = row[i + 1] if i + 1 < len(row) else None
+            block.fit(starts[i], following is None or following.kind == "cap" or starts[i + 1])
     xs, x = [], 0
     for i, block in enumerate(row):
         x += gap(row[i - 1], block) if i else 0

@@ -25,13 +25,14 @@ Each command does its own set-up. The ones that simulate the channel build the c
 |---|---|
 | `make channel` | Runs the whole channel at the typical corner (three channels at 2, 5 and 20 nA with their logic, 22 us) through `signoff sim`, then prints the fused codes `code_2n`, `code_5n` and `code_20n`, their errors against the line (the logic's own, both clock-rounding extremes and the worst of them), and the dead time with its three parts. `signoff sim` judges every row of the bench at tt, also rows that belong at other corners, and its status is printed beside them. The command fails only when the channel's post script prints no codes. |
 | `make gds` | Draws the core into `build/gds/core.gds` with `layout/core.py`. |
+| `make implants` | Checks the drawn core against the kit's implant enclosure rules nsd.5a and psd.5a (0.125 um around diffusion and tap, except at a butting edge) with `layout/implants.py`, since the sign-off's DRC decks lack them. |
 | `make core` | Runs `signoff run signoff/core.toml`: DRC, LVS and extraction of the core, and its delay row on the extracted netlist. |
 | `make model` | Runs the model bench at the typical corner: the block runs that give the model's parameters, and the channel at 2, 5, 10 and 20 nA against the model. |
 | `make logic`, `make reset` | Run the self-checking logic testbench (Verilator) and the reset test (Icarus). |
 | `make flow` | Runs the OpenROAD flow of the logic into `build/flow`. |
 | `make datasheet RUN=...` | Redraws `doc/transfer.png` from a whole sign-off run's `build/signoff/channel/spec` folder (`SPEC=` names another) and prints its rows by corner. RUN names the run on the plot. It installs matplotlib into `build/venv` from PyPI. |
 | `make linearity` | Prints the model's error against the line from 0.1 nA to 20 nA at each corner, with the parameters of the same run. |
-| `make test` | Runs the Python tests and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. CI runs it after `make channel`. |
+| `make test` | Runs the Python tests, the implant check of `make implants`, and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml`, the project's sign-off. CI runs it after `make channel`. |
 | `make crossings` | Runs each block's shortest bench at two crossings of the supply, temperature and passive ranges that the sign-off corners leave out (`benches/crossings.toml`), and writes a table of the rows to `build/crossings/table.rst`. CI does not run it, and its results are kept in `doc/crossings.rst`. |
 | `make stepfit` | Runs ota_step and channel_mc at tt on the same seeds and fits the 20 nA code against the OTA's boost step. |
 | `make picture` | Redraws `doc/core_layout.png` from the GDS. |
@@ -94,7 +95,7 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 
 The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their quarter-cycle bound. The logic's own 20 nA code is -2.39% from the line at tt, -2.43% at ss_cold, -2.21% at ff_hot, -1.94% at ss_hot and -2.77% at ff_cold. The dead time solved from the 5 nA and 20 nA codes is 56.5 ns at tt (11.1 ns crossing to switch, 24.3 ns closed, 21.1 ns recovery), 63.9 ns at ss_cold, 45.0 ns at ff_hot, 52.9 ns at ss_hot and 59.1 ns at ff_cold. At the crossing corners ss_cold_low_rc and ff_hot_low_supply it is 83.8 ns and 67.9 ns, and the transfer rows miss there, because the first interval follows a forced reset that leaves the input settled, while every later one follows a natural reset that leaves 5.2% and 3.5% of the packet on Cf. The 20 nA row also misses at ff_cold (-3.09%), where the residue is 1.9% of the packet and the 2 nA row holds (+1.61%). Ending both resets alike needs a boost that settles the dump within the closed time, and with this OTA every such boost tried changes the OTA's offset between boost and static by 140 uV or more, which breaks the code sigma (`doc/failures.rst`, Equal packets). fused_2n_held and fused_20n_held keep the two transfer rows binding where they are met while the specification's rows are open.
 
-The drawn core is 2976 um2 and passes DRC in KLayout and Magic and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n_held), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 11.2 minutes of wall time and 52.3 minutes of CPU time on 8 cores.
+The drawn core is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the project's own check of the kit's implant enclosure rules nsd.5a and psd.5a, which neither of those holds (`make implants`), and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n_held), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 11.2 minutes of wall time and 52.3 minutes of CPU time on 8 cores.
 
 ## Benches
 
