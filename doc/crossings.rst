@@ -27,9 +27,9 @@ The offset and channel_mc benches are left out, because their figures are mismat
 Results
 -------
 
-The run below was made by ``make crossings`` on commit 1df5371, with the core extracted from its drawn layout and bias and OTA on the schematic. The table is the output of ``epiresidualcount/crossings.py`` for that run, less the stretch row pulse_only_2n, which reads -100% at both corners because a plain pulse count at 2 nA is zero.
+The run below was made by ``make crossings`` on commit 6806129, with the core extracted from its drawn layout and bias and OTA on the schematic. The table is the output of ``epiresidualcount/crossings.py`` for that run, less the stretch row pulse_only_2n, which reads -100% at both corners because a plain pulse count at 2 nA is zero.
 
-Every block works at both crossings: the loop keeps 83.6 deg or more of phase margin with the switch closed and 81.9 deg with boost on, the folding branches keep 12.7 uA or more, the comparator starts at once and the crossing-to-switch delay is 11.1 ns or less. The transfer rows hold at both: fused_2n reads +0.63% and -0.95%, and fused_20n -2.20% and -1.39%. The reset residue is +0.27% of the packet at ss_cold_high_supply and -2.39% at ff_hot_high_rc, where the high MIM corner lengthens the static settling time after boost and more of the fade runs past the opening. The input error at the opening after a natural reset, less that after a forced one, is 43.2 uV and 26.6 uV against the own row's 13 uV, smaller than at the seven sign-off corners (88 uV to 225 uV) but open as it is there. The output node is 40.8 fF and 41.5 fF against its own 36 fF. These misses are listed in ``signoff/pending``.
+Every block works at both crossings: the loop keeps 83.6 deg or more of phase margin with the switch closed and 81.9 deg with boost on, the folding branches keep 12.7 uA or more, the comparator starts at once and the crossing-to-switch delay is 11.1 ns or less. The transfer rows hold at both: fused_2n reads +0.63% and -0.95%, and fused_20n -2.20% and -1.39%. The reset residue is +0.27% of the packet at ss_cold_high_supply and -2.39% at ff_hot_high_rc, where the high MIM corner lengthens the static settling time after boost and more of the fade runs past the opening. The input error at the opening after a natural reset, less that after a forced one, is 43.0 uV and 27.1 uV against the own row's 13 uV, smaller than at the seven sign-off corners (90 uV to 225 uV) but open as it is there. The output node is 40.8 fF and 41.5 fF against its own 36 fF. These misses are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +53,12 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ff_hot_high_rc
      - fused_2n
      - met on the schematic
-     - -0.954074 % (at least -2, at most 2) at ff_hot_high_rc
+     - -0.954061 % (at least -2, at most 2) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_20n
      - met on the schematic
-     - -1.39286 % (at least -3, at most 3) at ff_hot_high_rc
+     - -1.39304 % (at least -3, at most 3) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - idd_20n
@@ -68,22 +68,22 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ff_hot_high_rc
      - residue
      - missed on the schematic
-     - -2.38889 % (at least -0.5, at most 0.5) at ff_hot_high_rc
+     - -2.38886 % (at least -0.5, at most 0.5) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_2n_held
      - met on the schematic
-     - -0.954074 % (at least -2, at most 2) at ff_hot_high_rc
+     - -0.954061 % (at least -2, at most 2) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - fused_20n_held
      - met on the schematic
-     - -1.39286 % (at least -3, at most 3) at ff_hot_high_rc
+     - -1.39304 % (at least -3, at most 3) at ff_hot_high_rc
    * - channel
      - ff_hot_high_rc
      - residue_ff
      - missed on the schematic
-     - -2.38889 % (at least -0.5, at most 0.5) at ff_hot_high_rc
+     - -2.38886 % (at least -0.5, at most 0.5) at ff_hot_high_rc
    * - channel
      - ss_cold_high_supply
      - code_5n_tt
@@ -98,12 +98,12 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ss_cold_high_supply
      - fused_2n
      - met on the schematic
-     - 0.632411 % (at least -2, at most 2) at ss_cold_high_supply
+     - 0.632233 % (at least -2, at most 2) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_20n
      - met on the schematic
-     - -2.19663 % (at least -3, at most 3) at ss_cold_high_supply
+     - -2.19641 % (at least -3, at most 3) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - idd_20n
@@ -113,37 +113,37 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ss_cold_high_supply
      - residue
      - met on the schematic
-     - 0.270603 % (at least -0.5, at most 0.5) at ss_cold_high_supply
+     - 0.270259 % (at least -0.5, at most 0.5) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_2n_held
      - met on the schematic
-     - 0.632411 % (at least -2, at most 2) at ss_cold_high_supply
+     - 0.632233 % (at least -2, at most 2) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - fused_20n_held
      - met on the schematic
-     - -2.19663 % (at least -3, at most 3) at ss_cold_high_supply
+     - -2.19641 % (at least -3, at most 3) at ss_cold_high_supply
    * - channel
      - ss_cold_high_supply
      - residue_ff
      - met on the schematic
-     - 0.270603 % (at least -0.5, at most 0.5) at ss_cold_high_supply
+     - 0.270259 % (at least -0.5, at most 0.5) at ss_cold_high_supply
    * - cout
      - ff_hot_high_rc
      - cout_max
      - missed on the schematic
-     - 41.48543 fF (at most 36) at ff_hot_high_rc
+     - 41.48528 fF (at most 36) at ff_hot_high_rc
    * - cout
      - ss_cold_high_supply
      - cout_max
      - missed on the schematic
-     - 40.76581 fF (at most 36) at ss_cold_high_supply
+     - 40.76566 fF (at most 36) at ss_cold_high_supply
    * - delay
      - ff_hot_high_rc
      - reset_delay
      - met on the schematic
-     - 10.9522 ns (at most 15) at ff_hot_high_rc
+     - 10.9521 ns (at most 15) at ff_hot_high_rc
    * - delay
      - ss_cold_high_supply
      - reset_delay
@@ -193,12 +193,12 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ff_hot_high_rc
      - dump_settle
      - missed on the schematic
-     - 26.6 uV (at least -13, at most 13) at ff_hot_high_rc
+     - 27.1 uV (at least -13, at most 13) at ff_hot_high_rc
    * - reset_settle
      - ss_cold_high_supply
      - dump_settle
      - missed on the schematic
-     - 43.2 uV (at least -13, at most 13) at ss_cold_high_supply
+     - 43 uV (at least -13, at most 13) at ss_cold_high_supply
    * - startup
      - ff_hot_high_rc
      - comp_startup
@@ -208,4 +208,4 @@ Every block works at both crossings: the loop keeps 83.6 deg or more of phase ma
      - ss_cold_high_supply
      - comp_startup
      - met
-     - 0.0005 us (at most 5) at ss_cold_high_supply
+     - 0 us (at most 5) at ss_cold_high_supply

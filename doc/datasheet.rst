@@ -149,7 +149,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, resistors
 Results by corner
 -----------------
 
-The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean clone with an empty HOME, which runs ``make channel`` and then ``signoff run`` on both configurations). In the source column, extracted means the channel's transistors with the core as Magic extracts it from its layout (capacitance only) and bias and OTA on the schematic with estimated wire loads, and model means the model with the parameters that the model bench took from block runs at the same corner. Mismatch rows use 25 or 30 fixed seeds at tt.
+The figures come from the CI run of commit 6806129 (``bash .ci/run`` on a clean clone with an empty HOME, which runs ``make channel`` and then ``signoff run`` on both configurations). In the source column, extracted means the channel's transistors with the core as Magic extracts it from its layout (capacitance only) and bias and OTA on the schematic with estimated wire loads, and model means the model with the parameters that the model bench took from block runs at the same corner. Mismatch rows use 25 or 30 fixed seeds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +210,9 @@ The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean 
      - +1.17%
      - +1.32%
      - +0.54%
-     - +3.25%
-     - +2.37%
-     - +0.83%
+     - +3.30%
+     - +2.39%
+     - +0.84%
      - +1.52%
      - model
    * - Model against the transistors at 2, 5, 10 and 20 nA, largest
@@ -249,7 +249,7 @@ The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean 
      - 55 deg
      - 83.8 deg
      - 84.2 deg
-     - 83.7 deg
+     - 83.6 deg
      - 84.2 deg
      - 83.5 deg
      - 82.7 deg
@@ -278,7 +278,7 @@ The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean 
    * - Reset residue, share of the packet
      - within 0.5% (own)
      - +1.36%
-     - +1.68%
+     - +1.67%
      - -0.15%
      - +5.18%
      - +3.46%
@@ -287,20 +287,20 @@ The figures come from the CI run of commit 1df5371 (``bash .ci/run`` on a clean 
      - extracted
    * - Input error at the opening, natural less forced reset
      - 13 uV (own)
-     - 110 uV
-     - 92 uV
-     - 111 uV
-     - 177 uV
-     - 225 uV
-     - 135 uV
-     - 88 uV
+     - 109.6 uV
+     - 92.2 uV
+     - 112.5 uV
+     - 175.5 uV
+     - 224.6 uV
+     - 134.5 uV
+     - 90.4 uV
      - extracted
 
 The 2 nA and 20 nA errors are the worst of the logic's own code and of the codes with both clock roundings at either end of their quarter-cycle bound, so a chip whose resets fall at another clock phase stays within them. The quarter-cycle bound assumes a clock of 50% duty; a falling edge that is off the middle of the period by a share d of it widens the bound to (1/4 + d) of a cycle. The errors of the logic's own code at 20 nA are -2.39% at tt, -2.43% at ss_cold, -2.21% at ff_hot, -4.02% at ss_cold_low_rc, -3.09% at ff_hot_low_supply, -1.94% at ss_hot and -2.77% at ff_cold.
 
 The transfer rows miss because of the residue. The first interval of a conversion follows a forced reset, which leaves the input settled, while every later interval follows a natural reset, which leaves 5.2% and 3.5% of the packet on Cf at the two crossing corners and 1.9% at ff_cold. Both rows miss at ss_cold_low_rc and ff_hot_low_supply, and the 20 nA row also misses at ff_cold, where the 2 nA row holds. The attempts to end both resets alike, and why none of them is in the design, are in ``doc/failures.rst`` under Equal packets.
 
-The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion (the CI run of commit 1df5371).
+The channel's post script prints the dead time with its three parts, each a mean over the natural resets of the 20 nA conversion (the CI run of commit 6806129).
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +335,8 @@ The channel's post script prints the dead time with its three parts, each a mean
      - 23.6 ns
    * - Recovery
      - the rest of T_d, the CTIA's recovery after the switch opens and the change of the residue with current
-     - 21.1 ns
-     - 24.0 ns
+     - 21.0 ns
+     - 24.1 ns
      - 10.1 ns
      - 50.4 ns
      - 35.4 ns
@@ -357,9 +357,9 @@ Transfer curves
 
 .. image:: transfer.png
 
-The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time, and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit 1df5371.
+The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 20 nA at each corner, as the model predicts them (lines) and as the channel's transistors gave them at 2, 5, 10 and 20 nA (points, filled for the fused code, open for N). The pulse count reads zero up to about 3.5 nA and moves in steps of one packet, so alone it cannot resolve the low end. The right plot gives the fused code's error against the line through the origin and the 5 nA code. It falls towards full scale with the dead time, and it steps down by about the residue share near 3.5 nA, where N goes from 0 to 1. Below that step the measured time holds only the first interval after the forced reset, which carries no residue. The plot was drawn by ``make datasheet`` from the CI run of commit 6806129.
 
-.. list-table:: Model parameters at each corner (model bench of the CI run of commit 1df5371)
+.. list-table:: Model parameters at each corner (model bench of the CI run of commit 6806129)
    :header-rows: 1
    :widths: 26 9 9 9 9 9 9 9
 
@@ -410,27 +410,27 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
      - 12.7, 21.2, 10.4 ns
      - 11.7, 21.2, 11.9 ns
      - 14.1, 25.2, 9.2 ns
-     - 9.4, 23.6, 10.1 ns
+     - 9.5, 23.6, 10.1 ns
    * - Reset time t_r = t_d + t_p + T_x
      - 45.1 ns
-     - 48.2 ns
+     - 48.1 ns
      - 46.7 ns
-     - 44.3 ns
+     - 44.2 ns
      - 44.8 ns
-     - 48.5 ns
+     - 48.4 ns
      - 43.2 ns
    * - Residue of a natural reset at 5 nA
-     - +1.37%
+     - +1.38%
      - +1.70%
      - -0.14%
-     - +5.26%
-     - +3.48%
-     - +0.67%
+     - +5.37%
+     - +3.51%
+     - +0.69%
      - +1.97%
    * - Switch step on the output at the opening
      - -3.8 mV
      - -2.5 mV
-     - -12.6 mV
+     - -12.5 mV
      - -3.8 mV
      - -17.7 mV
      - -3.0 mV
@@ -438,7 +438,7 @@ The left plot gives the fused code and the pulse count alone (N) from 0.5 nA to 
 
 The model keeps the change of the residue with current as a term of its own, so the dead time solved from its codes is the reset time t_r plus (r(20 nA) - r(5 nA)) / 15 nA, where r is the residue of a natural reset. Its t_d and t_p are within about 0.3 ns of the crossing-to-switch and switch-closed parts at tt, so the recovery stands for T_x and the residue term. At the two crossing corners the residue term is the larger part of the recovery.
 
-With the half-cycle bit the logic's steps are half a cycle, so a reset that the model places a few ns off can land in the next half cycle. In the CI run of commit 1df5371 the model agrees with the transistors within 0.65% at every corner (model_agree), the largest at ff_hot_low_supply. The input leakage that the bench finds (about -0.8 pA to -1.4 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by about 0.04%.
+With the half-cycle bit the logic's steps are half a cycle, so a reset that the model places a few ns off can land in the next half cycle. In the CI run of commit 6806129 the model agrees with the transistors within 0.65% at every corner (model_agree), the largest at ff_hot_low_supply. The input leakage that the bench finds (about -0.8 pA to -1.4 pA, pushed into the summing node) is close to the simulator's gmin on the node's junctions and moves the 2 nA code by about 0.04%.
 
 Offsets and mismatch
 --------------------
@@ -463,14 +463,14 @@ The locked rows are judged at tt with the sign-off's 25 or 30 fixed seeds.
      - schematic OTA
    * - Input error at the switch opening, sigma, 30 samples
      - 21 uV
-     - 71.3 uV (missed)
+     - 71.0 uV (missed)
      - extracted
    * - Code sigma at 20 nA, 25 samples
      - 1.5%
      - 1.38%
      - extracted
 
-The model bench draws the offsets and the boost step over 20 seeds of its own at every corner, for the model's sigma terms. These are estimates from 20 samples (a sigma from 20 samples is uncertain by about 16%), from the CI run of commit 1df5371.
+The model bench draws the offsets and the boost step over 20 seeds of its own at every corner, for the model's sigma terms. These are estimates from 20 samples (a sigma from 20 samples is uncertain by about 16%), from the CI run of commit 6806129.
 
 .. list-table::
    :header-rows: 1
@@ -524,14 +524,14 @@ The comparator's input noise is about 320 uV rms at tt (220 uV at ff_cold to 590
 Supply current and area
 -----------------------
 
-The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 1df5371). The same run gives 150.9 uA at ss_cold, 163.1 uA at ff_hot, 151.2 uA at ss_cold_low_rc, 156.2 uA at ff_hot_low_supply, 154.9 uA at ss_hot and 160.3 uA at ff_cold, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the kit's implant enclosure rules nsd.5a and psd.5a (0.125 um around diffusion and tap), which those decks do not hold, in the project's own check ``make implants``, and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit 1df5371). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
+The analog supply draws 156.9 uA at tt, 1.8 V and 20 nA, averaged over a conversion with the 5 uA bias input (extracted, the CI run of commit 6806129). The same run gives 150.9 uA at ss_cold, 163.1 uA at ff_hot, 151.2 uA at ss_cold_low_rc, 156.2 uA at ff_hot_low_supply, 154.9 uA at ss_hot and 160.3 uA at ff_cold, where the specification sets no limit. The drawn core (comparator, shaper, reset switch and Cf) is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the kit's implant enclosure rules nsd.5a and psd.5a (0.125 um around diffusion and tap), which those decks do not hold, in the project's own check ``make implants``, and LVS in Netgen. Bias and OTA are not drawn. The control logic with the half-cycle bit, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has no routing violation, a setup slack of 23.81 ns at the slow corner (ss, -40 C, 1.60 V) and a hold slack of 0.105 ns at the fast corner (ff, -40 C, 1.95 V), each with a 5% derate (the flow bench of the CI run of commit 6806129). ``make flow`` on commit f04288d, whose logic differs only in comments, gives 561 instances (79 flip-flops, 4348 um2 of cells) on a die of 9871 um2. The setup slack is set by the half-cycle hop from the falling-edge synchroniser into the rising-edge flops.
 
 .. image:: core_layout.png
 
 Linearity from the model
 ------------------------
 
-``make linearity`` takes the parameters of the CI run of commit 1df5371 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle), and the comparator's noise at 20 nA. CI does not run it. The table below is its output for that run.
+``make linearity`` takes the parameters of the CI run of commit 6806129 and prints the model's fused-code error against the line from 0.1 nA to 20 nA, with both clock roundings at their worst (a quarter cycle), and the comparator's noise at 20 nA. CI does not run it. The table below is its output for that run.
 
 .. list-table::
    :header-rows: 1
@@ -547,48 +547,48 @@ Linearity from the model
      - -2.64%
      - 20 nA
      - +1.17%
-     - +0.23%
+     - +0.24%
      - 0.020%
    * - ss_cold
-     - -2.55%
+     - -2.56%
      - 20 nA
      - +1.32%
      - +0.53%
      - 0.023%
    * - ff_hot
-     - -2.52%
+     - -2.53%
      - 20 nA
      - -0.56%
      - -0.56%
      - 0.015%
    * - ss_cold_low_rc
-     - -4.21%
+     - -4.11%
      - 20 nA
-     - +3.25%
-     - +2.45%
+     - +3.30%
+     - +2.51%
      - 0.019%
    * - ff_hot_low_supply
-     - -3.55%
+     - -3.54%
      - 20 nA
-     - +2.37%
-     - +1.76%
+     - +2.39%
+     - +1.78%
      - 0.015%
    * - ss_hot
-     - -2.27%
+     - -2.26%
      - 20 nA
-     - +0.83%
-     - +0.23%
+     - +0.84%
+     - +0.24%
      - 0.041%
    * - ff_cold
-     - -3.10%
+     - -3.08%
      - 20 nA
      - +1.52%
      - +0.43%
      - 0.013%
 
-Below about 3.5 nA no reset falls in the window, and the code rests on the first interval alone, which carries no residue and lasts tens of microseconds at 0.5 nA, so the clock rounding is small. The error there sits near the residue share that the 5 nA fit carries. The summing node's leakage of about -1.2 pA lowers the code by about 1.2% at 0.1 nA. The model stays within the 3% of the stretch row down to 0.1 nA at tt, ss_cold, ff_hot, ss_hot and ff_cold, and reads +3.25% at 0.5 nA at ss_cold_low_rc, where the residue share that the 5 nA fit carries is largest.
+Below about 3.5 nA no reset falls in the window, and the code rests on the first interval alone, which carries no residue and lasts tens of microseconds at 0.5 nA, so the clock rounding is small. The error there sits near the residue share that the 5 nA fit carries. The summing node's leakage of about -1.2 pA lowers the code by about 1.2% at 0.1 nA. The model stays within the 3% of the stretch row down to 0.1 nA at tt, ss_cold, ff_hot, ss_hot and ff_cold, and reads +3.30% at 0.5 nA at ss_cold_low_rc, where the residue share that the 5 nA fit carries is largest.
 
 Open items
 ----------
 
-The comparator offset sigma (3.20 mV against 3 mV), the output node capacitance (41.9 fF at tt and 50.9 fF at ss_hot against the design's own 36 fF), the input error at the switch opening under mismatch (71.3 uV against its own 21 uV), the difference between a natural and a forced reset at the opening (88 uV to 225 uV against its own 13 uV) and the reset residue (up to +5.2% against its own 0.5%) are missed, each after the attempts recorded in ``doc/failures.rst``. The fused code at 2 nA misses at the two crossing corners, ss_cold_low_rc and ff_hot_low_supply, and the fused code at 20 nA misses there and at ff_cold. These are listed in ``signoff/pending``.
+The comparator offset sigma (3.20 mV against 3 mV), the output node capacitance (41.9 fF at tt and 50.9 fF at ss_hot against the design's own 36 fF), the input error at the switch opening under mismatch (71.0 uV against its own 21 uV), the difference between a natural and a forced reset at the opening (90 uV to 225 uV against its own 13 uV) and the reset residue (up to +5.2% against its own 0.5%) are missed, each after the attempts recorded in ``doc/failures.rst``. The fused code at 2 nA misses at the two crossing corners, ss_cold_low_rc and ff_hot_low_supply, and the fused code at 20 nA misses there and at ff_cold. These are listed in ``signoff/pending``.

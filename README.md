@@ -57,7 +57,7 @@ The project needs these tools on the path: ngspice 45 with XSPICE and d_cosim, V
 
 ## Results
 
-The figures below come from the CI run of commit 1df5371 on a clean clone with an empty HOME (`bash .ci/run`, which runs `make channel` and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C), ff_hot (ff, 1.89 V, 70 C, low R and C), ss_hot (ss, 1.71 V, 70 C, high R and C), ff_cold (ff, 1.89 V, -20 C, low R and C), ss_cold_low_rc (ss, 1.71 V, -20 C, low R and C) and ff_hot_low_supply (ff, 1.71 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner, and the figures by corner are in `doc/datasheet.rst`.
+The figures below come from the CI run of commit 6806129 on a clean clone with an empty HOME (`bash .ci/run`, which runs `make channel` and then `signoff run` on `signoff/core.toml` and `signoff/channel.toml` whole). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, high R and C), ff_hot (ff, 1.89 V, 70 C, low R and C), ss_hot (ss, 1.71 V, 70 C, high R and C), ff_cold (ff, 1.89 V, -20 C, low R and C), ss_cold_low_rc (ss, 1.71 V, -20 C, low R and C) and ff_hot_low_supply (ff, 1.71 V, 70 C, low R and C), and mismatch rows use fixed seeds at tt. The core ended SIGNOFF PASS and the channel SIGNOFF OPEN, with every miss listed in `signoff/pending`. Worst means the worst corner, and the figures by corner are in `doc/datasheet.rst`.
 
 In the netlist column, extracted means that the bench simulates the core as Magic extracts it from `build/gds/core.gds` (capacitance only) with bias and OTA on the schematic, which carries estimated wire loads, and schematic means that the bench contains no core. Model means the model with the parameters that the model bench takes from block runs at the same corner, RTL a simulation of the logic's source, and routed the logic after the OpenROAD flow.
 
@@ -81,21 +81,21 @@ In the netlist column, extracted means that the bench simulates the core as Magi
 | folding-branch current in every sample (fold_min_mc, own) | 6 uA | lowest 9.62 uA | | schematic | met |
 | CTIA phase margin with boost on (ctia_pm_boost, own) | 55 deg | 81.9 deg | 80.6 deg (ss_hot) | extracted | met |
 | output node capacitance (cout_max, own) | 36 fF | 41.9 fF | 50.9 fF (ss_hot) | extracted | open |
-| input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 71.3 uV | | extracted | open |
-| input error at the opening, natural less forced reset (dump_settle, own) | 13 uV | 110 uV | 225 uV (ff_hot_low_supply) | extracted | open |
+| input error at the switch opening, 30 samples (reset_settle_sigma, own) | 21 uV | 71.0 uV | | extracted | open |
+| input error at the opening, natural less forced reset (dump_settle, own) | 13 uV | 109.6 uV | 224.6 uV (ff_hot_low_supply) | extracted | open |
 | reset residue at every corner (residue, own) | within 0.5% | +1.36% | +5.18% (ss_cold_low_rc) | extracted | open |
 | reset residue at ff_hot (residue_ff, own) | within 0.5% | | -0.15% (ff_hot) | extracted | met |
 | core delay, out ramped through 10 kohm (core_delay, own, `signoff/core.toml`) | 15 ns | 10.9 ns | 13.0 ns (ss_hot) | extracted | met |
 | model against the transistors at 2, 5, 10 and 20 nA (model_agree) | 1% | 0.15% | 0.65% (ff_hot_low_supply) | model and extracted | met |
-| fused code at 0.5 nA against the line (fused_05n_model, stretch) | within 3% | +1.17% | +3.25% (ss_cold_low_rc) | model | printed |
+| fused code at 0.5 nA against the line (fused_05n_model, stretch) | within 3% | +1.17% | +3.30% (ss_cold_low_rc) | model | printed |
 | logic testbench mismatches, 282 conversions (logic_failures, logic_checks) | 0, at least 200 | 0, 282 | | RTL | met |
 | unknown outputs in the reset test (logic_reset) | 0 | 0 | | RTL | met |
 | routing violations of the logic (flow_drc) | 0 | 0 | | routed | met |
 | setup slack at the slow corner, hold slack at the fast corner, 5% derate (flow_setup, flow_hold) | 0 ns | 23.81 ns, 0.105 ns | | routed | met |
 
-The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their quarter-cycle bound. The logic's own 20 nA code is -2.39% from the line at tt, -2.43% at ss_cold, -2.21% at ff_hot, -1.94% at ss_hot and -2.77% at ff_cold. The dead time solved from the 5 nA and 20 nA codes is 56.5 ns at tt (11.1 ns crossing to switch, 24.3 ns closed, 21.1 ns recovery), 63.9 ns at ss_cold, 45.0 ns at ff_hot, 52.9 ns at ss_hot and 59.1 ns at ff_cold. At the crossing corners ss_cold_low_rc and ff_hot_low_supply it is 83.8 ns and 67.9 ns, and the transfer rows miss there, because the first interval follows a forced reset that leaves the input settled, while every later one follows a natural reset that leaves 5.2% and 3.5% of the packet on Cf. The 20 nA row also misses at ff_cold (-3.09%), where the residue is 1.9% of the packet and the 2 nA row holds (+1.61%). Ending both resets alike needs a boost that settles the dump within the closed time, and with this OTA every such boost tried changes the OTA's offset between boost and static by 140 uV or more, which breaks the code sigma (`doc/failures.rst`, Equal packets). fused_2n_held and fused_20n_held keep the two transfer rows binding where they are met while the specification's rows are open.
+The 20 nA and 2 nA errors are the worst of the logic's own code and of both clock roundings at their quarter-cycle bound. The logic's own 20 nA code is -2.39% from the line at tt, -2.43% at ss_cold, -2.21% at ff_hot, -1.94% at ss_hot and -2.77% at ff_cold. The dead time solved from the 5 nA and 20 nA codes is 56.5 ns at tt (11.1 ns crossing to switch, 24.3 ns closed, 21.0 ns recovery), 63.9 ns at ss_cold, 45.0 ns at ff_hot, 52.9 ns at ss_hot and 59.1 ns at ff_cold. At the crossing corners ss_cold_low_rc and ff_hot_low_supply it is 83.8 ns and 67.9 ns, and the transfer rows miss there, because the first interval follows a forced reset that leaves the input settled, while every later one follows a natural reset that leaves 5.2% and 3.5% of the packet on Cf. The 20 nA row also misses at ff_cold (-3.09%), where the residue is 1.9% of the packet and the 2 nA row holds (+1.61%). Ending both resets alike needs a boost that settles the dump within the closed time, and with this OTA every such boost tried changes the OTA's offset between boost and static by 140 uV or more, which breaks the code sigma (`doc/failures.rst`, Equal packets). fused_2n_held and fused_20n_held keep the two transfer rows binding where they are met while the specification's rows are open.
 
-The drawn core is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the project's own check of the kit's implant enclosure rules nsd.5a and psd.5a, which neither of those holds (`make implants`), and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n_held), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 11.2 minutes of wall time and 52.3 minutes of CPU time on 8 cores.
+The drawn core is 2976 um2 and passes the sign-off's DRC in KLayout and Magic, the project's own check of the kit's implant enclosure rules nsd.5a and psd.5a, which neither of those holds (`make implants`), and LVS in Netgen. The four planted faults are caught: Cf's plates swapped in the layout (LVS), a sink unit of the OTA wired to the sink diode (fold_min), the shaper's delay capacitors drawn at twice their area, which doubles t_p (fused_20n_held), and a start taken before frc has been high for four cycles (logic_failures). The model bench gives the model's parameters at each corner and its error breakdown, and `doc/datasheet.rst` has the transfer curves, offsets, supply current, area and the model's linearity. The crossings run is in `doc/crossings.rst`. The whole CI run took 20.2 minutes of wall time and 100.6 minutes of CPU time on 8 cores.
 
 ## Benches
 
